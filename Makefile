@@ -1,0 +1,97 @@
+# ixsel library: program, cells, views, report and checks
+
+CELLS := MUX2I_X1 TINV_X1
+KIT := ihp-sg13g2
+PLACER := z3
+PDK_ROOT ?= /opt/pdk
+WORKERS ?= $(shell nproc)
+PYTHON ?= python3
+
+export PDK_ROOT
+
+BUILD := build
+VENV := $(BUILD)/venv
+VENV_DONE := $(VENV)/z3-solver.installed
+Z3_SOLVER := z3-solver==5.5.0.0
+CMAKE_DIR := $(BUILD)/cmake
+IXSEL := $(BUILD)/ixsel
+SIGNOFF_CONFIG := signoff/ixsel.toml
+
+# the z3 folder of the pip package, found by the shell once the venv exists
+Z3_ROOT = $$(ls -d $(CURDIR)/$(VENV)/lib/python3*/site-packages/z3 | head -n 1)
+
+cell_report = $(BUILD)/reports/$(1).json
+CELL_DONE := $(foreach cell,$(CELLS),$(call cell_report,$(cell)))
+
+.PHONY: all venv program cells cell-views cell views report check clean FORCE
+.DELETE_ON_ERROR:
+
+all: cells report
+
+# python venv with z3-solver
+venv: $(VENV_DONE)
+
+$(VENV_DONE):
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir $(Z3_SOLVER)
+	test -f "$(Z3_ROOT)/include/z3++.h"
+	touch $@
+
+# generator program
+program: $(IXSEL)
+
+# Configure again when the cache was made in another folder, because signoff builds each fault in a
+# copy of the project.
+$(IXSEL): $(VENV_DONE) $(if $(PROGRAM_BUILT),,FORCE)
+	@if ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt 2>/dev/null; then \
+	  echo "rm -rf $(CMAKE_DIR)"; rm -rf $(CMAKE_DIR); \
+	  z3_root=$(Z3_ROOT); \
+	  echo "cmake -S . -B $(CMAKE_DIR) -DZ3_ROOT=$$z3_root"; \
+	  cmake -S . -B $(CMAKE_DIR) -DZ3_ROOT="$$z3_root" || exit 1; \
+	fi
+	cmake --build $(CMAKE_DIR) -j $(WORKERS)
+	@cmp -s $(CMAKE_DIR)/ixsel $@ || { echo "cp $(CMAKE_DIR)/ixsel $@"; cp $(CMAKE_DIR)/ixsel $@; }
+
+# cells, one run a cell, several at once
+# The sub-make takes the program as built, so cmake runs once.
+cells: $(IXSEL)
+	$(MAKE) --no-print-directory -j $(WORKERS) PROGRAM_BUILT=1 cell-views
+
+cell-views: $(CELL_DONE)
+
+$(call cell_report,%): cells/%.toml $(IXSEL)
+	$(IXSEL) build --spec $< --out $(BUILD) --kit $(KIT) --pdk-root $(PDK_ROOT) --placer $(PLACER)
+
+# one cell's views, always regenerated
+cell: $(IXSEL)
+	@test -n "$(CELL)" || { echo "make cell needs CELL=NAME" >&2; exit 1; }
+	@test -f cells/$(CELL).toml || { echo "no spec cells/$(CELL).toml" >&2; exit 1; }
+	$(IXSEL) build --spec cells/$(CELL).toml --out $(BUILD) --kit $(KIT) --pdk-root $(PDK_ROOT) --placer $(PLACER)
+
+# committed views from the built ones
+views: cells
+	mkdir -p cdl lef verilog
+	cp $(foreach cell,$(CELLS),$(BUILD)/cdl/$(cell).cdl) cdl/
+	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) $(wildcard $(BUILD)/lef/ixsel_sites.lef) lef/
+	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
+
+# width report
+report: cells
+	$(PYTHON) scripts/cells_report.py $(BUILD)/lef reports/cells.md
+
+# unit tests, sign-off and the pending list
+check: all
+	@status=0; \
+	echo "ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS)"; \
+	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS) || status=1; \
+	echo "signoff run $(SIGNOFF_CONFIG)"; \
+	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	echo; echo "== Open items (signoff/pending) =="; \
+	cat signoff/pending || status=1; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)
+
+FORCE:

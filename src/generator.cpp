@@ -1,0 +1,149 @@
+#include "generator.hpp"
+
+#include <fstream>
+
+#include <nlohmann/json.hpp>
+
+#include "gds.hpp"
+#include "geometry_json.hpp"
+#include "layout.hpp"
+#include "lef.hpp"
+#include "template.hpp"
+#include "verilog.hpp"
+
+namespace ixsel {
+
+namespace {
+
+void write_text(const std::filesystem::path& path, const std::string& text) {
+    std::filesystem::create_directories(path.parent_path());
+    std::filesystem::path partial = path;
+    partial += ".partial";
+    {
+        std::ofstream out(partial);
+        if (!out) throw InputError("cannot write " + path.string());
+        out << text;
+    }
+    std::filesystem::rename(partial, path);
+}
+
+std::filesystem::path view(const BuildOptions& options, const std::string& folder, const std::string& cell,
+                           const std::string& extension) {
+    return options.out / folder / (cell + extension);
+}
+
+void remove_views(const BuildOptions& options, const std::string& cell) {
+    for (const auto& [folder, extension] : std::vector<std::pair<std::string, std::string>>{
+             {"cdl", ".cdl"}, {"gds", ".gds"}, {"lef", ".lef"}, {"verilog", ".v"}, {"geometry", ".json"}, {"reports", ".json"}})
+        std::filesystem::remove(view(options, folder, cell, extension));
+}
+
+nlohmann::json placement_json(const Placement& placement, const Netlist& netlist) {
+    nlohmann::json rows = nlohmann::json::object();
+    for (const auto& [name, placed] : {std::make_pair("n", &placement.n_devices), std::make_pair("p", &placement.p_devices)}) {
+        nlohmann::json devices = nlohmann::json::array();
+        for (const auto& item : *placed)
+            devices.push_back({{"device", netlist.devices[item.device].name}, {"start", item.start}, {"flipped", item.flipped}});
+        rows[name] = devices;
+    }
+    return {{"sites", placement.sites}, {"width_nm", placement.width}, {"span", placement.span}, {"rows", rows}};
+}
+
+}  // namespace
+
+BuildResult build_cell(const BuildOptions& options) {
+    BuildResult result;
+    RuleTable rules = load_rules(options.kit, options.pdk_root);
+    result.spec = load_spec(options.spec);
+    const CellSpec& spec = result.spec;
+    remove_views(options, spec.name);
+    if (options.placer != "z3" && options.placer != "greedy") throw InputError("unknown placer " + options.placer);
+
+    UnitSizes sizes = read_unit_sizes(rules);
+    result.netlist = build_netlist(spec, sizes);
+    write_text(view(options, "cdl", spec.name, ".cdl"), write_cdl(result.netlist));
+
+    Template tmpl = single_height_template(rules, sizes);
+    result.greedy = place_greedy(result.netlist, rules, tmpl);
+
+    // The solver's placements at the least width come first. When none routes, each of them is tried again
+    // with one more site of room at one column boundary, then two, up to the spec's count of widths.
+    std::vector<Placement> tried, base;
+    bool routed = false;
+    auto attempt = [&](const Placement& placement) {
+        ++result.placements_tried;
+        Frame frame = build_frame(placement, result.netlist, tmpl, rules);
+        RoutingResult routing;
+        try {
+            routing = route_cell(frame, result.netlist, rules, spec);
+        } catch (const SolverError& error) {
+            throw SolverError(spec.name + ": " + error.what());
+        }
+        routing.rlimit_used += result.routing.rlimit_used;
+        result.routing = routing;
+        result.placement = placement;
+        if (routing.routed) {
+            routed = true;
+            result.geometry = draw_cell(spec.name, frame, routing.routes, result.netlist, rules);
+        }
+    };
+    if (options.placer == "greedy") {
+        base.push_back(result.greedy);
+    } else {
+        for (int k = 0; k < spec.limits.placements; ++k) {
+            Placement placement;
+            try {
+                if (!place_z3(result.netlist, rules, tmpl, spec, base, placement)) break;
+            } catch (const SolverError& error) {
+                throw SolverError(spec.name + ": " + error.what());
+            }
+            result.placement_rlimit_used += placement.rlimit_used;
+            base.push_back(placement);
+        }
+    }
+    for (int extra = 0; extra < spec.limits.widths && !routed; ++extra) {
+        for (const auto& placement : base) {
+            if (routed) break;
+            int boundaries = static_cast<int>(placement.x.size()) - 1;
+            if (extra == 0) {
+                attempt(placement);
+                continue;
+            }
+            for (int b = 0; b < boundaries && !routed; ++b) {
+                Placement wider = placement;
+                wider.spacers.assign(boundaries, 0);
+                wider.spacers[b] = extra;
+                complete_placement(wider, result.netlist, rules, tmpl);
+                attempt(wider);
+            }
+        }
+    }
+    if (!routed)
+        throw SolverError(spec.name + ": routing: no placement routed after " + std::to_string(result.placements_tried) +
+                          " placements (placements " + std::to_string(spec.limits.placements) + ", widths " + std::to_string(spec.limits.widths) + ", max_candidates_per_net " +
+                          std::to_string(spec.limits.max_candidates_per_net) + ")" +
+                          (result.routing.unrouted.empty() ? "" : "; no candidate for " + result.routing.unrouted));
+
+    write_gds(result.geometry, rules, view(options, "gds", spec.name, ".gds"));
+    write_text(view(options, "geometry", spec.name, ".json"), geometry_to_json(result.geometry, rules));
+    write_text(view(options, "lef", spec.name, ".lef"), write_lef(result.geometry, result.netlist, rules));
+    write_text(view(options, "verilog", spec.name, ".v"), write_verilog(spec, result.netlist));
+
+    nlohmann::json report = {
+        {"cell", spec.name},
+        {"placer", options.placer},
+        {"placement", placement_json(result.placement, result.netlist)},
+        {"greedy", placement_json(result.greedy, result.netlist)},
+        {"placements_tried", result.placements_tried},
+        {"placement_rlimit_used", result.placement_rlimit_used},
+        {"routing_rlimit_used", result.routing.rlimit_used},
+        {"routing_candidates", result.routing.candidates},
+        {"routing_conflicts", result.routing.conflicts},
+        {"metal2_shapes", std::count_if(result.geometry.shapes.begin(), result.geometry.shapes.end(),
+                                        [](const Shape& s) { return s.layer == Layer::Metal2; })},
+    };
+    write_text(view(options, "reports", spec.name, ".json"), report.dump(2) + "\n");
+    return result;
+}
+
+}  // namespace ixsel

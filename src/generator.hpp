@@ -1,0 +1,38 @@
+// The whole build of one cell: spec, netlist, placement, routing, geometry and views.
+#pragma once
+
+#include <cstdint>
+#include <filesystem>
+#include <string>
+
+#include "geometry.hpp"
+#include "netlist.hpp"
+#include "placement.hpp"
+#include "router.hpp"
+
+namespace ixsel {
+
+struct BuildOptions {
+    std::filesystem::path spec;
+    std::filesystem::path out = "build";
+    std::string kit = "ihp-sg13g2";
+    std::filesystem::path pdk_root;
+    std::string placer = "z3";  // or "greedy"
+};
+
+struct BuildResult {
+    CellSpec spec;
+    Netlist netlist;
+    Placement placement;
+    Placement greedy;
+    RoutingResult routing;
+    Geometry geometry;
+    int placements_tried = 0;
+    std::uint64_t placement_rlimit_used = 0;
+};
+
+// Builds the cell and writes its views under options.out. Throws InputError or SolverError, after which no
+// layout or abstract of the cell is left in options.out.
+BuildResult build_cell(const BuildOptions& options);
+
+}  // namespace ixsel

@@ -1,0 +1,154 @@
+#include "netlist.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <regex>
+#include <sstream>
+
+namespace ixsel {
+
+namespace {
+
+constexpr const char* kit_cdl = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl";
+
+Coord parse_size(const std::string& text) {
+    std::smatch match;
+    static const std::regex size_re("([0-9.]+)([un]?)");
+    if (!std::regex_match(text, match, size_re)) throw InputError("unreadable size " + text + " in " + kit_cdl);
+    double value = std::stod(match[1].str());
+    if (match[2] == "u") value *= 1000.0;
+    else if (match[2] != "n") value *= 1e9;
+    return static_cast<Coord>(std::llround(value));
+}
+
+void add(Netlist& netlist, const std::string& name, MosType type, const std::string& drain, const std::string& gate,
+         const std::string& source, const UnitSizes& sizes, int fingers) {
+    Coord width = type == MosType::N ? sizes.nmos_width : sizes.pmos_width;
+    netlist.devices.push_back({name, type, drain, gate, source, width, sizes.length, fingers});
+}
+
+// S makes SB; the D0 branch conducts while S is low, the D1 branch while S is high.
+void build_mux2i(Netlist& n, int drive, const UnitSizes& s) {
+    int inverter = std::max(1, drive / 2);
+    add(n, "MN_SB", MosType::N, "SB", "S", "VSS", s, inverter);
+    add(n, "MP_SB", MosType::P, "SB", "S", "VDD", s, inverter);
+    add(n, "MN_D0", MosType::N, "n0", "D0", "VSS", s, drive);
+    add(n, "MN_D0S", MosType::N, "Y", "SB", "n0", s, drive);
+    add(n, "MP_D0", MosType::P, "p0", "D0", "VDD", s, drive);
+    add(n, "MP_D0S", MosType::P, "Y", "S", "p0", s, drive);
+    add(n, "MN_D1", MosType::N, "n1", "D1", "VSS", s, drive);
+    add(n, "MN_D1S", MosType::N, "Y", "S", "n1", s, drive);
+    add(n, "MP_D1", MosType::P, "p1", "D1", "VDD", s, drive);
+    add(n, "MP_D1S", MosType::P, "Y", "SB", "p1", s, drive);
+    n.inputs = {"D0", "D1", "S"};
+    n.outputs = {"Y"};
+}
+
+// EN makes ENB; the stack is VDD, P(A), P(ENB), Y, N(EN), N(A), VSS.
+void build_tinv(Netlist& n, int drive, const UnitSizes& s) {
+    int inverter = std::max(1, drive / 2);
+    add(n, "MN_ENB", MosType::N, "ENB", "EN", "VSS", s, inverter);
+    add(n, "MP_ENB", MosType::P, "ENB", "EN", "VDD", s, inverter);
+    add(n, "MN_A", MosType::N, "n0", "A", "VSS", s, drive);
+    add(n, "MN_EN", MosType::N, "Y", "EN", "n0", s, drive);
+    add(n, "MP_A", MosType::P, "p0", "A", "VDD", s, drive);
+    add(n, "MP_EN", MosType::P, "Y", "ENB", "p0", s, drive);
+    n.inputs = {"A", "EN"};
+    n.outputs = {"Y"};
+}
+
+// A NAND of A and EN drives the pull-up, a NOR of A and ENB the pull-down.
+void build_tbuf(Netlist& n, int drive, const UnitSizes& s) {
+    int gate = std::max(1, drive / 4);
+    int inverter = std::max(1, drive / 8);
+    add(n, "MN_ENB", MosType::N, "ENB", "EN", "VSS", s, inverter);
+    add(n, "MP_ENB", MosType::P, "ENB", "EN", "VDD", s, inverter);
+    add(n, "MP_NA", MosType::P, "PG", "A", "VDD", s, gate);
+    add(n, "MP_NEN", MosType::P, "PG", "EN", "VDD", s, gate);
+    add(n, "MN_NA", MosType::N, "PG", "A", "n0", s, gate);
+    add(n, "MN_NEN", MosType::N, "n0", "EN", "VSS", s, gate);
+    add(n, "MP_RA", MosType::P, "p0", "A", "VDD", s, gate);
+    add(n, "MP_RENB", MosType::P, "NG", "ENB", "p0", s, gate);
+    add(n, "MN_RA", MosType::N, "NG", "A", "VSS", s, gate);
+    add(n, "MN_RENB", MosType::N, "NG", "ENB", "VSS", s, gate);
+    add(n, "MP_OUT", MosType::P, "Y", "PG", "VDD", s, drive);
+    add(n, "MN_OUT", MosType::N, "Y", "NG", "VSS", s, drive);
+    n.inputs = {"A", "EN"};
+    n.outputs = {"Y"};
+}
+
+std::string microns(Coord nm) {
+    std::ostringstream out;
+    if (nm >= 1000) out << std::fixed << std::setprecision(3) << nm / 1000.0 << "u";
+    else out << std::fixed << std::setprecision(2) << static_cast<double>(nm) << "n";
+    return out.str();
+}
+
+}  // namespace
+
+bool Netlist::is_port(const std::string& net) const {
+    return std::find(ports.begin(), ports.end(), net) != ports.end();
+}
+
+UnitSizes read_unit_sizes(const RuleTable& rules) {
+    std::ifstream in(rules.kit_root / kit_cdl);
+    if (!in) throw InputError("cannot read " + (rules.kit_root / kit_cdl).string());
+    std::string line;
+    bool inside = false;
+    UnitSizes sizes;
+    static const std::regex device_re("^M\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+(sg13_lv_[np]mos)\\s.*w=(\\S+)\\s+l=(\\S+)");
+    while (std::getline(in, line)) {
+        if (line.rfind(".SUBCKT sg13g2_inv_1 ", 0) == 0) inside = true;
+        else if (inside && line.rfind(".ENDS", 0) == 0) break;
+        else if (inside) {
+            std::smatch match;
+            if (!std::regex_search(line, match, device_re)) continue;
+            Coord width = parse_size(match[2].str());
+            if (match[1] == nmos_model) sizes.nmos_width = width;
+            else sizes.pmos_width = width;
+            sizes.length = parse_size(match[3].str());
+        }
+    }
+    if (sizes.nmos_width == 0 || sizes.pmos_width == 0 || sizes.length == 0)
+        throw InputError(std::string(kit_cdl) + ": sg13g2_inv_1 has no nmos and pmos sizes");
+    return sizes;
+}
+
+Netlist build_netlist(const CellSpec& spec, const UnitSizes& sizes) {
+    Netlist netlist;
+    netlist.cell = spec.name;
+    netlist.ports = spec.pins;
+    if (spec.family == "MUX2I") build_mux2i(netlist, spec.drive, sizes);
+    else if (spec.family == "TINV") build_tinv(netlist, spec.drive, sizes);
+    else if (spec.family == "TBUF") build_tbuf(netlist, spec.drive, sizes);
+    else throw InputError("unknown family " + spec.family);
+    return netlist;
+}
+
+std::string write_cdl(const Netlist& netlist) {
+    std::ostringstream out;
+    out << "* " << netlist.cell << ": written by ixsel from its family topology\n";
+    out << ".SUBCKT " << netlist.cell;
+    for (const auto& port : netlist.ports) out << " " << port;
+    out << "\n*.PININFO";
+    for (const auto& port : netlist.ports) {
+        char direction = 'B';
+        if (std::find(netlist.inputs.begin(), netlist.inputs.end(), port) != netlist.inputs.end()) direction = 'I';
+        if (std::find(netlist.outputs.begin(), netlist.outputs.end(), port) != netlist.outputs.end()) direction = 'O';
+        out << " " << port << ":" << direction;
+    }
+    out << "\n";
+    for (const auto& device : netlist.devices) {
+        bool nmos = device.type == MosType::N;
+        out << device.name << " " << device.drain << " " << device.gate << " " << device.source << " "
+            << (nmos ? "VSS" : "VDD") << " " << (nmos ? nmos_model : pmos_model) << " m=1 w="
+            << microns(device.finger_width * device.fingers) << " l=" << microns(device.length)
+            << " ng=" << device.fingers << "\n";
+    }
+    out << ".ENDS\n";
+    return out.str();
+}
+
+}  // namespace ixsel

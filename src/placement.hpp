@@ -1,0 +1,67 @@
+// Placement of the fingers in an N row and a P row that share gate columns.
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "netlist.hpp"
+#include "rules.hpp"
+#include "spec.hpp"
+#include "template.hpp"
+
+namespace ixsel {
+
+// A device's fingers stand side by side; a flipped device is mirrored.
+struct PlacedDevice {
+    int device = 0;   // index into the netlist's devices
+    int start = 0;    // first column
+    bool flipped = false;
+};
+
+struct Finger {
+    int device = -1;  // -1: no finger in this column
+    std::string gate, left, right;
+};
+
+enum class Junction { Shared, SharedContacted, Break };
+
+struct Placement {
+    std::vector<PlacedDevice> n_devices, p_devices;
+    std::vector<Finger> n, p;            // by column
+    std::vector<Junction> n_junctions, p_junctions;  // between column c and c + 1
+    std::vector<int> spacers;            // extra sites of room after column c, for routing across the rows
+    std::vector<Coord> x;                // gate centre of each column
+    Coord width = 0;
+    int sites = 0;
+    Coord span = 0;                      // sum of net spans in half columns, the second objective
+    std::uint64_t rlimit_used = 0;
+};
+
+// Sorts the devices into rows, checks that both rows have the same count of fingers.
+struct RowDevices {
+    std::vector<int> n, p;
+    int columns = 0;
+};
+RowDevices split_rows(const Netlist& netlist);
+
+// Whether a diffusion shared by two fingers on NET needs a contact: the net goes elsewhere too.
+bool shared_needs_contact(const Netlist& netlist, const std::string& net);
+
+// Fills fingers, junctions, x, width and sites from the placed devices.
+void complete_placement(Placement& placement, const Netlist& netlist, const RuleTable& rules, const Template& tmpl);
+
+// The greedy baseline: diffusion chains from left to right with the first free neighbour that shares a net.
+Placement place_greedy(const Netlist& netlist, const RuleTable& rules, const Template& tmpl);
+
+// A solver failure: unknown, or the count limit exhausted.
+struct SolverError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// The z3 placement, width in sites first and the sum of net spans second. Earlier placements in EXCLUDED are
+// not returned again. Returns false when no further placement exists.
+bool place_z3(const Netlist& netlist, const RuleTable& rules, const Template& tmpl, const CellSpec& spec,
+              const std::vector<Placement>& excluded, Placement& result);
+
+}  // namespace ixsel

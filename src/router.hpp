@@ -1,0 +1,24 @@
+// Routing on a track grid: a maze search finds candidate trees for each net, and z3 chooses one tree a net
+// so that no two chosen trees break a spacing rule. Every candidate is checked on its own first.
+#pragma once
+
+#include <cstdint>
+#include <vector>
+
+#include "layout.hpp"
+#include "spec.hpp"
+
+namespace ixsel {
+
+struct RoutingResult {
+    bool routed = false;
+    std::vector<NetRoute> routes;
+    int candidates = 0;            // candidates in the last z3 call
+    int conflicts = 0;             // conflicting pairs in the last z3 call
+    std::uint64_t rlimit_used = 0; // summed over the z3 calls
+    std::string unrouted;          // nets that had no valid candidate, when routed is false
+};
+
+RoutingResult route_cell(const Frame& frame, const Netlist& netlist, const RuleTable& rules, const CellSpec& spec);
+
+}  // namespace ixsel

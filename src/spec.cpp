@@ -1,0 +1,126 @@
+#include "spec.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+#include "rules.hpp"
+
+namespace ixsel {
+
+const std::vector<Family>& families() {
+    static const std::vector<Family> known = {
+        {"MUX2I", "Y = !(S ? D1 : D0)", {"D0", "D1", "S", "VDD", "VSS", "Y"}},
+        {"TINV", "Y = EN ? !A : Z", {"A", "EN", "VDD", "VSS", "Y"}},
+        {"TBUF", "Y = EN ? A : Z", {"A", "EN", "VDD", "VSS", "Y"}},
+    };
+    return known;
+}
+
+namespace {
+
+template <typename T>
+T required(const toml::table& table, const std::string& key, const std::string& source) {
+    auto node = table[key];
+    if (!node) throw InputError(source + ": missing key " + key);
+    auto value = node.value<T>();
+    if (!value) throw InputError(source + ": key " + key + " has the wrong type");
+    return *value;
+}
+
+std::uint64_t required_count(const toml::table& table, const std::string& key, const std::string& source) {
+    auto value = required<std::int64_t>(table, key, source);
+    if (value <= 0) throw InputError(source + ": " + key + " must be a positive count");
+    return static_cast<std::uint64_t>(value);
+}
+
+}  // namespace
+
+SolverLimits default_limits() {
+    SolverLimits limits;
+    limits.seed = 1;
+    limits.placement_rlimit = 20000000;
+    limits.routing_rlimit = 50000000;
+    limits.candidates_per_net = 8;
+    limits.max_candidates_per_net = 32;
+    limits.placements = 3;
+    limits.widths = 3;
+    return limits;
+}
+
+CellSpec parse_spec(const std::string& text, const std::string& source) {
+    toml::table table;
+    try {
+        table = toml::parse(text, source);
+    } catch (const toml::parse_error& error) {
+        std::ostringstream message;
+        message << source << ": not a cell spec: " << error.description();
+        throw InputError(message.str());
+    }
+
+    CellSpec spec;
+    spec.name = required<std::string>(table, "name", source);
+    spec.family = required<std::string>(table, "family", source);
+    auto family = std::find_if(families().begin(), families().end(),
+                               [&](const Family& f) { return spec.family == f.name; });
+    if (family == families().end()) throw InputError(source + ": unknown family " + spec.family);
+
+    spec.drive = static_cast<int>(required<std::int64_t>(table, "drive", source));
+    if (spec.drive < 1) throw InputError(source + ": drive must be 1 or more, not " + std::to_string(spec.drive));
+    spec.height = static_cast<int>(required<std::int64_t>(table, "height", source));
+    if (spec.height != 1 && spec.height != 2)
+        throw InputError(source + ": height must be 1 or 2 rows, not " + std::to_string(spec.height));
+    if (spec.height != 1) throw InputError(source + ": double-height cells are not generated yet");
+
+    spec.function = required<std::string>(table, "function", source);
+    if (spec.function != family->function)
+        throw InputError(source + ": function \"" + spec.function + "\" is not the " + spec.family +
+                         " function \"" + family->function + "\"");
+
+    auto pins = table["pins"].as_array();
+    if (!pins) throw InputError(source + ": missing key pins");
+    for (const auto& pin : *pins) {
+        auto name = pin.value<std::string>();
+        if (!name) throw InputError(source + ": pins must be names");
+        spec.pins.push_back(*name);
+    }
+    auto sorted = spec.pins;
+    std::sort(sorted.begin(), sorted.end());
+    if (sorted != family->ports) {
+        std::string expected;
+        for (const auto& port : family->ports) expected += (expected.empty() ? "" : " ") + port;
+        throw InputError(source + ": pins must be " + expected + " in some order");
+    }
+
+    // every limit has one default, which a spec may replace
+    spec.limits = default_limits();
+    if (auto node = table["solver"]) {
+        auto solver = node.as_table();
+        if (!solver) throw InputError(source + ": solver must be a table");
+        std::string where = source + " [solver]";
+        for (const auto& [key, value] : *solver) {
+            std::string name(key.str());
+            if (name == "seed") spec.limits.seed = static_cast<unsigned>(required<std::int64_t>(*solver, name, where));
+            else if (name == "placement_rlimit") spec.limits.placement_rlimit = required_count(*solver, name, where);
+            else if (name == "routing_rlimit") spec.limits.routing_rlimit = required_count(*solver, name, where);
+            else if (name == "candidates_per_net") spec.limits.candidates_per_net = static_cast<int>(required_count(*solver, name, where));
+            else if (name == "max_candidates_per_net") spec.limits.max_candidates_per_net = static_cast<int>(required_count(*solver, name, where));
+            else if (name == "widths") spec.limits.widths = static_cast<int>(required_count(*solver, name, where));
+            else if (name == "placements") spec.limits.placements = static_cast<int>(required_count(*solver, name, where));
+            else throw InputError(where + ": unknown key " + name);
+        }
+    }
+    return spec;
+}
+
+CellSpec load_spec(const std::filesystem::path& path) {
+    std::ifstream in(path);
+    if (!in) throw InputError("cannot read cell spec " + path.string());
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return parse_spec(buffer.str(), path.string());
+}
+
+}  // namespace ixsel

@@ -1,0 +1,54 @@
+#include "verilog.hpp"
+
+#include <algorithm>
+#include <sstream>
+#include <vector>
+
+#include "rules.hpp"
+
+namespace ixsel {
+
+namespace {
+
+std::string family_function(const std::string& family) {
+    if (family == "MUX2I") return "  assign Y = ~(S ? D1 : D0);\n";
+    if (family == "TINV") return "  notif1 (Y, A, EN);\n";
+    if (family == "TBUF") return "  bufif1 (Y, A, EN);\n";
+    throw InputError("no Verilog model for the family " + family);
+}
+
+bool contains(const std::vector<std::string>& names, const std::string& name) {
+    return std::find(names.begin(), names.end(), name) != names.end();
+}
+
+}  // namespace
+
+std::string write_verilog(const CellSpec& spec, const Netlist& netlist) {
+    std::string function = family_function(spec.family);
+    if (spec.name != netlist.cell) throw InputError("Verilog of " + spec.name + " with the netlist of " + netlist.cell);
+
+    std::vector<std::string> signals;
+    for (const auto& port : netlist.ports)
+        if (!Netlist::is_supply(port)) signals.push_back(port);
+
+    std::ostringstream out;
+    out << "// " << spec.name << ".v: written by ixsel from the " << spec.family << " family\n";
+    out << "`timescale 1ns/1ps\n\n";
+
+    out << "module " << spec.name << " (";
+    for (size_t i = 0; i < signals.size(); ++i) out << (i ? ", " : "") << signals[i];
+    out << ");\n";
+
+    // port directions
+    for (const auto& port : signals) {
+        if (contains(netlist.inputs, port)) out << "  input " << port << ";\n";
+        else if (contains(netlist.outputs, port)) out << "  output " << port << ";\n";
+        else throw InputError(spec.name + ": port " + port + " is neither an input nor an output");
+    }
+
+    out << "\n" << function;
+    out << "endmodule\n";
+    return out.str();
+}
+
+}  // namespace ixsel

@@ -1,0 +1,75 @@
+# ixsel
+
+ixsel is a library of selector and three-state cells for the IHP SG13G2 kit, and the C++17 generator
+`ixsel` that draws them. The cells serve the CMOS half of a serialiser, and a chip team places them in
+rows beside the kit's sg13g2_stdcell and routes them with OpenROAD. Every cell is made from a short
+spec under cells/. The generator builds the cell's netlist, places and routes it with z3 on rules
+read from the kit, and writes the layout, schematic, LEF and Verilog from the same data. Every shape
+comes from the cell template, the rule table and the solvers, and no kit cell is copied. Release 1
+holds MUX2I_X1 and TINV_X1.
+
+## Set-up
+
+On a fresh machine, two commands build the library and pass the tests.
+
+```
+make
+make check
+```
+
+`make` builds the library from source: a venv with z3-solver, the program, every cell and the width
+report. `make check` builds what is missing, runs the unit tests and `signoff run signoff/ixsel.toml`,
+prints the pending list, and fails when a test or the sign-off fails. .ci/run installs the Debian
+packages that the build uses and then runs `make check`.
+
+The project needs the `signoff` command and the kit under `$PDK_ROOT` (default /opt/pdk). Only the
+last line of `signoff run`, SIGNOFF PASS, means that the library is signed off. SIGNOFF OPEN means
+that everything that failed stands on the pending list.
+
+| command | does |
+| --- | --- |
+| `make` | builds the venv, the program, every cell in CELLS (several at once, one worker a core) and reports/cells.md |
+| `make cell CELL=NAME` | regenerates the views of one cell |
+| `make views` | copies the built CDL, LEF and Verilog over the committed cdl/, lef/ and verilog/ |
+| `make report` | writes reports/cells.md from the built LEFs and the kit's LEF |
+| `make check` | runs ctest and `signoff run signoff/ixsel.toml`, then prints signoff/pending |
+
+One cell is built with `build/ixsel build --spec cells/CELL.toml --out build`, which writes its views
+under build/cdl, build/gds, build/lef, build/verilog, build/geometry and build/reports.
+
+## Repository
+
+| folder | holds |
+| --- | --- |
+| src/ | the generator (C++17) |
+| cells/ | one spec a cell |
+| cdl/, lef/, lib/, verilog/ | committed views, copied from build/ by `make views` |
+| benches/ | ngspice decks |
+| block/ | the serialiser block ser16x4 |
+| check/ | the independent placement check |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| scripts/ | report scripts |
+| tests/ | unit tests, with tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere and tests/faults/ for planted faults |
+| doc/ | the design review table and other notes |
+| reports/ | short generated reports |
+
+Everything that the build makes goes under build/, which is not committed. signoff/ixsel.limits.toml
+is locked and must stay equal to its shared copy.
+
+## Pending list
+
+signoff/pending is the one list of what is not met. Each row is a key and a one-sentence reason.
+Rows such as `ixsel:liberty` name a sign-off check that fails today, and signoff prints their reason
+beside the failure and refuses a row under which nothing fails. Rows such as `plan:MUX4_X2` name a
+cell, bench, block or fault of the plan that is not built yet. `make check` prints the list on every
+run. A release milestone is reached when no row for its cells, benches and faults remains, and a
+release of the library needs an empty list.
+
+## Build times
+
+The wall times below are measured at the end of this change.
+
+| run | `make` | `make check` |
+| --- | --- | --- |
+| all cores of the machine | | |
+| two cores (`taskset -c 0,1`) | | |
