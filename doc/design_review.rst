@@ -117,3 +117,247 @@ names its row in signoff/pending, which ``make check`` prints on every CI run.
      - The selector output is not retimed. The data are retimed on the word clock, the selects
        switch in quadrature, and the eye is taken at the TBUF output.
      - The eye bench at the ss corner. Pending as ``plan:eye``.
+
+Second review
+-------------
+
+A second review of the plan raised six cases (issue 7), found by reading the plan and the
+specification. We checked each against the text of "ixsel architecture" and the specification's
+limits in signoff/ixsel.limits.toml, simulated case 5 on the TINV_X1 schematic, and read the kit's
+slow Liberty for case 4. All six hold, case 4 only for the 2.5 Gb/s target of eye_rate and case 6
+for nine cells rather than seven. None of the parts concerned is built yet, so each fix stands as a
+rule in "Serialiser block ser16x4" or "Benches" and as a row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The eye rows judge only height and width. A lane with S1 stuck low sends D0, D1, D0, D1 with
+       full swing on every bit boundary and passes, and so does one with swapped selects. The three
+       lanes that the eye bench leaves out have no functional check at all.
+     - high
+     - The eye and eye_rate benches compare every bit at the eye centre with the expected stream
+       and report a closed eye on any error. The routed Verilog of all four lanes is simulated
+       against the same stream.
+     - "Benches", sections "Eye" and "Eye rate". Pending as ``plan:eye_bit_check`` and
+       ``plan:ser16x4_lane_function``.
+   * - 2
+     - With all four inputs retimed on one word-clock edge, one of them is always being sent when
+       they change. A change inside a slot spoils that bit, and a change on a slot boundary races
+       the selects, so no phase of the selects leaves a margin.
+     - high
+     - All four inputs are taken on the rising edge of the word clock, and D2 and D3 pass a second
+       flip-flop on the falling edge. Each pair changes midway through the other pair's two slots,
+       which leaves one UI on each side of every slot.
+     - "Serialiser block ser16x4", section "Data retiming". Pending as
+       ``plan:ser16x4_retiming``.
+   * - 3
+     - Nothing sets a lane's count at the word edge. A lane that starts two slots late sends halves
+       of two words as one, with an open eye, until power is removed.
+     - high
+     - A reset released in step with the word clock sets every count to the value that begins
+       slot 3 at the rising word edge. The functional simulation starts each lane from every state
+       of its count.
+     - "Serialiser block ser16x4", section "Count and selects". Pending as
+       ``plan:ser16x4_count_reset``.
+   * - 4
+     - A count at the bit clock must close its loop within one UI. At the ss corner the shortest
+       loop of a kit flip-flop, Q_N straight to D, needs 0.41 ns, more than the 0.40 ns UI at
+       2.5 Gb/s. The case's 0.58 ns used the 23.4 fF load point. At 1.875 Gb/s (0.53 ns) the loop
+       closes, so only the stretch target of eye_rate is lost.
+     - medium
+     - The count runs on a lane clock at half the bit rate. S0 is that clock, delayed to match, S1
+       a toggle flip-flop, and PSEL4_X2 takes its phases from flip-flops on both edges.
+     - "Serialiser block ser16x4", section "Count and selects", and the eye_rate bench. Pending as
+       ``plan:ser16x4_count_rate``.
+   * - 5
+     - A TINV leg whose A follows the clock speeds both edges alike. In trim_duty.sp at tt, two
+       enabled legs beside an sg13g2_inv_1 moved the duty cycle from 54.03% to 54.04%. No bench
+       measures the trim.
+     - medium
+     - The legs' A inputs are tied to a static direction bit, and the main inverter overpowers all
+       legs. In trim_direction.sp an sg13g2_inv_4 with two legs moved the duty cycle from 54.74%
+       to 55.80% and to 52.88%.
+     - "Serialiser block ser16x4", section "Duty-cycle trim", the studies under benches/studies/
+       and the trim bench of "Benches", section "Trim". Pending as ``plan:trim_bench``.
+   * - 6
+     - The plan's skew bench loads every cell with 10 fF, but the specification's skew rows ask for
+       10 fF per unit of drive (80 fF for TBUF_X8, 160 fF for TBUF_X16). The nine cells above X1
+       would be measured at the wrong load, and the second deck would repeat it.
+     - medium
+     - Each Xn cell is loaded with n times 10 fF in the skew bench and in its second deck, and the
+       load is printed beside the figure.
+     - "Benches", section "Skew". Pending as ``plan:skew_load``.
+
+Cases 4 and 6 are rated medium because the rows that they touch are stretch rows, which are printed
+but gate nothing.
+
+Flip-flop loop at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures for case 4 are read from sg13g2_dfrbp_1 in the kit's
+$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (1.08 V,
+125 °C), at the first index of each table, which is the smallest load and the fastest slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 28 12
+
+   * - Arc
+     - Table
+     - Index values
+     - ns
+   * - CLK to Q rising
+     - cell_rise (TIMING_DELAY_7x7ds1)
+     - 0.0186 ns, 0.001 pF
+     - 0.293
+   * - CLK to Q falling
+     - cell_fall (TIMING_DELAY_7x7ds1)
+     - 0.0186 ns, 0.001 pF
+     - 0.270
+   * - CLK to Q_N rising
+     - cell_rise (TIMING_DELAY_7x7ds1)
+     - 0.0186 ns, 0.001 pF
+     - 0.210
+   * - CLK to Q_N falling
+     - cell_fall (TIMING_DELAY_7x7ds1)
+     - 0.0186 ns, 0.001 pF
+     - 0.225
+   * - setup of D rising
+     - setup_rising, rise_constraint (CONSTRAINT_4x4)
+     - 0.0186 ns, 0.0186 ns
+     - 0.188
+   * - setup of D falling
+     - setup_rising, fall_constraint (CONSTRAINT_4x4)
+     - 0.0186 ns, 0.0186 ns
+     - 0.183
+
+The delay tables are indexed by input_net_transition and total_output_net_capacitance, and the
+setup tables by constrained_pin_transition and related_pin_transition. The plan's 0.385 ns is the
+CLK to Q rise at the second load point, 0.0234 pF. A one-bit loop from Q_N to D needs 0.398 ns
+(Q_N rising) or 0.408 ns (Q_N falling). A loop from Q through an sg13g2_inv_1 (0.028 ns at the same
+index values) needs 0.504 ns, and a loop from Q of one flip-flop to D of the next needs 0.481 ns.
+Every loop closes within 0.53 ns, the Q_N loop with 0.12 ns to spare. None closes within 0.40 ns,
+even before wires, clock skew and the real clock slew are counted.
+
+Duty-cycle trim with TINV_X1 legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures for case 5 come from the two studies under benches/studies/, run with ngspice-45 at tt
+(mos_tt, 1.20 V, 25 °C) on the TINV_X1 schematic that the generator writes, with no parasitics.
+The clock is 1.25 GHz with 50 ps edges and a duty cycle of 45.00% at its 50% crossings, and every
+main inverter drives 10 fF. The duty cycle is the share of a period for which Y stays above half
+VDD, measured in the third period. The commands, from the project's root, were these.
+
+.. code-block:: sh
+
+   mkdir -p build/studies && sed 's/^M/XM/' build/cdl/TINV_X1.cdl > build/studies/TINV_X1.spice
+   cd build/studies && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+   PDK=ihp-sg13g2 ngspice -b ../../benches/studies/trim_duty.sp
+   PDK=ihp-sg13g2 ngspice -b ../../benches/studies/trim_direction.sp
+
+In trim_duty.sp the legs' A inputs follow the clock, as in the plan. The fall delay runs from the
+clock's rising edge to Y falling, and the rise delay from the clock's falling edge to Y rising.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - sg13g2_inv_1 with
+     - Duty cycle (%)
+     - Fall delay (ps)
+     - Rise delay (ps)
+   * - no legs
+     - 54.22
+     - 43.8
+     - 50.1
+   * - two legs, none enabled
+     - 54.03
+     - 50.7
+     - 58.4
+   * - two legs, one enabled
+     - 54.03
+     - 44.0
+     - 51.7
+   * - two legs, both enabled
+     - 54.04
+     - 40.5
+     - 48.2
+
+Enabled legs shorten both delays by the same amount, so the duty cycle stays within 0.01 points.
+
+In trim_direction.sp the legs' A inputs are tied low (up) or high (down). The levels are the
+highest and lowest values of Y in one period. Values beyond the rails are the clock edges coupled
+through the gate to drain capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - Main inverter
+     - Legs enabled
+     - Duty cycle (%)
+     - High level (% of VDD)
+     - Low level (% of VDD)
+   * - sg13g2_inv_1
+     - none
+     - 54.03
+     - 103.2
+     - −2.6
+   * - sg13g2_inv_1
+     - one up
+     - 58.67
+     - 102.4
+     - 9.7
+   * - sg13g2_inv_1
+     - two up
+     - 65.91
+     - 101.9
+     - 28.6
+   * - sg13g2_inv_1
+     - one down
+     - 43.71
+     - 71.2
+     - −1.7
+   * - sg13g2_inv_1
+     - two down
+     - no crossing
+     - 25.5
+     - −1.3
+   * - sg13g2_inv_4
+     - none
+     - 54.74
+     - 105.3
+     - −3.8
+   * - sg13g2_inv_4
+     - one up
+     - 55.25
+     - 104.5
+     - 0.7
+   * - sg13g2_inv_4
+     - two up
+     - 55.80
+     - 103.9
+     - 3.6
+   * - sg13g2_inv_4
+     - one down
+     - 53.93
+     - 96.7
+     - −3.0
+   * - sg13g2_inv_4
+     - two down
+     - 52.88
+     - 89.4
+     - −2.5
+
+With the direction bit, the duty cycle moves both ways. An sg13g2_inv_1 cannot hold the clock against
+the legs, and with two legs down Y never reaches half VDD, so trim_direction.sp prints no duty cycle
+for that setting and reports the failed measures. An sg13g2_inv_4 keeps Y within 11% of either rail
+with two legs on and moves the duty cycle by −1.86 to +1.06 points. These runs use one corner and
+no parasitics, so the trim bench of "Benches" is still needed at both corners on the extracted lane.

@@ -1,11 +1,20 @@
 #include "conflicts.hpp"
 
 #include <algorithm>
+#include <stdexcept>
 #include <functional>
 #include <map>
 #include <numeric>
 
 namespace ixsel {
+
+namespace {
+
+std::string describe(const Rect& r) {
+    return "(" + std::to_string(r.x0) + "," + std::to_string(r.y0) + ";" + std::to_string(r.x1) + "," + std::to_string(r.y1) + ")";
+}
+
+}  // namespace
 
 RoutingRules routing_rules(const RuleTable& rules) {
     RoutingRules r;
@@ -43,6 +52,9 @@ Coord required_space(const RoutingRules& rules, Layer layer, const Rect& a, cons
 }
 
 bool nets_conflict(const RoutingRules& rules, const std::vector<NetRect>& a, const std::vector<NetRect>& b) {
+    for (const auto* shapes : {&a, &b})
+        for (const auto& s : *shapes)
+            if (!s.rect.valid()) throw std::invalid_argument("empty rectangle " + describe(s.rect) + " in a conflict check");
     for (const auto& p : a)
         for (const auto& q : b) {
             if (p.layer != q.layer) continue;
@@ -82,9 +94,6 @@ bool covered(const Rect& area, const std::vector<Rect>& rects) {
     return true;
 }
 
-std::string describe(const Rect& r) {
-    return "(" + std::to_string(r.x0) + "," + std::to_string(r.y0) + ";" + std::to_string(r.x1) + "," + std::to_string(r.y1) + ")";
-}
 
 // The open region between two rectangles that do not touch.
 Rect gap_between(const Rect& a, const Rect& b) {
@@ -109,6 +118,8 @@ std::string net_problem(const RoutingRules& rules, const std::vector<NetRect>& s
 }
 
 NetIssue first_net_issue(const RoutingRules& rules, const std::vector<NetRect>& shapes) {
+    for (const auto& s : shapes)
+        if (!s.rect.valid()) return {std::string(layer_kit_name(s.layer)) + " empty rectangle " + describe(s.rect)};
     std::map<Layer, std::vector<Rect>> by_layer;
     for (const auto& s : shapes) by_layer[s.layer].push_back(s.rect);
     for (auto& [layer, rects] : by_layer) {

@@ -80,6 +80,7 @@ BuildResult build_cell(const BuildOptions& options) {
             throw SolverError(spec.name + ": " + error.what());
         }
         routing.rlimit_used += result.routing.rlimit_used;
+        result.routing_rlimit_max = std::max(result.routing_rlimit_max, routing.rlimit_max);
         result.routing = routing;
         result.placement = placement;
         if (routing.routed) {
@@ -98,6 +99,7 @@ BuildResult build_cell(const BuildOptions& options) {
                 throw SolverError(spec.name + ": " + error.what());
             }
             result.placement_rlimit_used += placement.rlimit_used;
+            result.placement_rlimit_max = std::max(result.placement_rlimit_max, placement.rlimit_used);
             base.push_back(placement);
         }
     }
@@ -136,7 +138,9 @@ BuildResult build_cell(const BuildOptions& options) {
         {"greedy", placement_json(result.greedy, result.netlist)},
         {"placements_tried", result.placements_tried},
         {"placement_rlimit_used", result.placement_rlimit_used},
+        {"placement_rlimit_max", result.placement_rlimit_max},
         {"routing_rlimit_used", result.routing.rlimit_used},
+        {"routing_rlimit_max", result.routing_rlimit_max},
         {"routing_candidates", result.routing.candidates},
         {"routing_conflicts", result.routing.conflicts},
         {"metal2_shapes", std::count_if(result.geometry.shapes.begin(), result.geometry.shapes.end(),

@@ -29,6 +29,8 @@ struct BuildResult {
     Geometry geometry;
     int placements_tried = 0;
     std::uint64_t placement_rlimit_used = 0;
+    std::uint64_t placement_rlimit_max = 0;   // the most that one placement call used
+    std::uint64_t routing_rlimit_max = 0;     // the most that one routing call used
 };
 
 // Builds the cell and writes its views under options.out. Throws InputError or SolverError, after which no

@@ -18,6 +18,8 @@ namespace {
 constexpr int metal1 = 0, metal2 = 1;
 constexpr long long metal2_weight = 4;
 constexpr long long via_cost = 1000;
+// costs reach the optimiser in steps of half a micrometre, which keeps the count of distinct weights small
+constexpr long long cost_unit = 500;
 
 struct Grid {
     std::vector<Coord> xs, ys;
@@ -54,6 +56,8 @@ struct NetTask {
 struct Candidate {
     NetRoute route;
     std::set<int> edges;
+    Rect box;                  // around all shapes
+    std::vector<int> pressed;  // grid edges whose wire or via would conflict with this candidate
 };
 
 std::vector<Coord> unique_sorted(std::vector<Coord> values) {
@@ -85,11 +89,13 @@ private:
     std::vector<NetRect> others(const std::string& net) const;
     bool edge_blocked(const std::vector<NetRect>& obstacles, int a, int b) const;
     std::vector<NetRect> edge_shapes(int a, int b) const;
+    std::vector<std::vector<NetRect>> edge_cache_;  // edge_shapes by edge id
     std::vector<Candidate> one_candidate(const NetTask& task, std::mt19937& rng, int index,
                                          const std::map<int, int>& used, const std::vector<char>& blocked,
                                          const std::vector<double>& pressure,
                                          const std::vector<std::vector<Candidate>>& pool, size_t self);
     std::vector<double> pressure_on(size_t task, const std::vector<std::vector<Candidate>>& pool) const;
+    void index_candidate(Candidate& candidate) const;
     std::optional<Candidate> shapes_of(const NetTask& task, const std::set<int>& edges,
                                        const std::vector<const Option*>& chosen, const PinStrip* pin);
     int edge_id(int a, int b) const;
@@ -612,28 +618,48 @@ std::optional<Candidate> Router::shapes_of(const NetTask& task, const std::set<i
 }
 
 // For each edge, how many of the other nets' candidates it would conflict with, as a share of each net's pool.
+void Router::index_candidate(Candidate& candidate) const {
+    const auto& shapes = candidate.route.shapes;
+    candidate.box = shapes.front().rect;
+    for (const auto& shape : shapes)
+        candidate.box = {std::min(candidate.box.x0, shape.rect.x0), std::min(candidate.box.y0, shape.rect.y0),
+                         std::max(candidate.box.x1, shape.rect.x1), std::max(candidate.box.y1, shape.rect.y1)};
+    // grid edges near each shape, checked one by one
+    Coord reach = r_.metal1.wide_space + r_.via_size / 2 + r_.via_endcap_m1 + r_.metal2.wide_space;
+    std::set<int> pressed;
+    for (const auto& shape : shapes) {
+        Rect near = shape.rect.grown(reach);
+        int x0 = static_cast<int>(std::lower_bound(grid_.xs.begin(), grid_.xs.end(), near.x0) - grid_.xs.begin());
+        int x1 = static_cast<int>(std::upper_bound(grid_.xs.begin(), grid_.xs.end(), near.x1) - grid_.xs.begin());
+        int y0 = static_cast<int>(std::lower_bound(grid_.ys.begin(), grid_.ys.end(), near.y0) - grid_.ys.begin());
+        int y1 = static_cast<int>(std::upper_bound(grid_.ys.begin(), grid_.ys.end(), near.y1) - grid_.ys.begin());
+        for (int layer = 0; layer < 2; ++layer)
+            for (int ix = std::max(0, x0 - 1); ix < std::min(grid_.nx, x1 + 1); ++ix)
+                for (int iy = std::max(0, y0 - 1); iy < std::min(grid_.ny, y1 + 1); ++iy) {
+                    int n = grid_.node(layer, ix, iy);
+                    for (int m : neighbours(n)) {
+                        int id = edge_id(n, m);
+                        if (pressed.count(id)) continue;
+                        for (const auto& edge : edge_cache_[id])
+                            if (edge.layer == shape.layer &&
+                                rect_distance(edge.rect, shape.rect) < required_space(r_, edge.layer, edge.rect, shape.rect)) {
+                                pressed.insert(id);
+                                break;
+                            }
+                    }
+                }
+    }
+    candidate.pressed.assign(pressed.begin(), pressed.end());
+}
+
+// For each edge, how many of the other nets' candidates it would conflict with, as a share of each net's pool.
 std::vector<double> Router::pressure_on(size_t task, const std::vector<std::vector<Candidate>>& pool) const {
     std::vector<double> pressure(static_cast<size_t>(grid_.count()) * 3, 0.0);
     for (size_t other = 0; other < pool.size(); ++other) {
         if (other == task || pool[other].empty()) continue;
         double share = 1.0 / static_cast<double>(pool[other].size());
-        for (const auto& candidate : pool[other]) {
-            Rect box{0, 0, 0, 0};
-            bool first = true;
-            for (const auto& s : candidate.route.shapes) {
-                box = first ? s.rect : Rect{std::min(box.x0, s.rect.x0), std::min(box.y0, s.rect.y0),
-                                            std::max(box.x1, s.rect.x1), std::max(box.y1, s.rect.y1)};
-                first = false;
-            }
-            box = box.grown(r_.metal2.wide_space + r_.via_size);
-            for (int n = 0; n < grid_.count(); ++n) {
-                Coord x = grid_.xs[grid_.ix_of(n)], y = grid_.ys[grid_.iy_of(n)];
-                if (x < box.x0 || x > box.x1 || y < box.y0 || y > box.y1) continue;
-                for (int m : neighbours(n))
-                    if (n < m && nets_conflict(r_, edge_shapes(n, m), candidate.route.shapes))
-                        pressure[edge_id(n, m)] += share;
-            }
-        }
+        for (const auto& candidate : pool[other])
+            for (int id : candidate.pressed) pressure[id] += share;
     }
     return pressure;
 }
@@ -644,6 +670,10 @@ RoutingResult Router::run() {
     build_tasks();
     RoutingResult result;
 
+    edge_cache_.assign(static_cast<size_t>(grid_.count()) * 3, {});
+    for (int n = 0; n < grid_.count(); ++n)
+        for (int m : neighbours(n))
+            if (n < m) edge_cache_[edge_id(n, m)] = edge_shapes(n, m);
     std::map<std::string, std::vector<char>> blocked;
     for (const auto& task : tasks_) blocked[task.net] = blocked_edges(task.net);
 
@@ -684,6 +714,7 @@ RoutingResult Router::run() {
                             return a.first != b.first ? a.first < b.first : a.second < b.second;
                         });
                         if (!pool.seen.insert(key).second) continue;
+                        index_candidate(candidate);
                         all[n].push_back(candidate);
                     }
                     ++made;
@@ -704,57 +735,96 @@ RoutingResult Router::run() {
             continue;
         }
 
-        z3::context ctx;
-        z3::optimize opt(ctx);
-        z3::params params(ctx);
-        params.set("rlimit", static_cast<unsigned>(spec_.limits.routing_rlimit));
-        params.set("random_seed", spec_.limits.seed);
-        opt.set(params);
-        std::vector<std::vector<z3::expr>> pick(all.size());
-        z3::expr total = ctx.int_val(0);
+        // one candidate a net, no two in conflict
+        std::vector<std::pair<std::pair<size_t, size_t>, std::pair<size_t, size_t>>> conflicting;
         int candidates = 0;
-        for (size_t n = 0; n < all.size(); ++n) {
-            z3::expr_vector choices(ctx);
-            for (size_t i = 0; i < all[n].size(); ++i) {
-                pick[n].push_back(ctx.bool_const((tasks_[n].net + "_" + std::to_string(i)).c_str()));
-                choices.push_back(pick[n].back());
-                total = total + z3::ite(pick[n].back(), ctx.int_val(static_cast<int64_t>(all[n][i].route.cost)), ctx.int_val(0));
-                ++candidates;
-            }
-            opt.add(z3::atleast(choices, 1));
-            opt.add(z3::atmost(choices, 1));
-        }
-        int conflicts = 0;
+        for (const auto& list : all) candidates += static_cast<int>(list.size());
         for (size_t n = 0; n < all.size(); ++n)
             for (size_t m = n + 1; m < all.size(); ++m)
                 for (size_t i = 0; i < all[n].size(); ++i)
                     for (size_t j = 0; j < all[m].size(); ++j)
-                        if (nets_conflict(r_, all[n][i].route.shapes, all[m][j].route.shapes)) {
-                            opt.add(!(pick[n][i] && pick[m][j]));
-                            ++conflicts;
-                        }
-        opt.minimize(total);
-        z3::check_result outcome;
-        try {
-            outcome = opt.check();
-        } catch (const z3::exception& error) {
-            throw SolverError(std::string("routing: z3 stopped: ") + error.msg());
-        }
-        auto statistics = opt.statistics();
-        for (unsigned i = 0; i < statistics.size(); ++i)
-            if (statistics.key(i) == "rlimit count")
-                result.rlimit_used += statistics.is_uint(i) ? statistics.uint_value(i)
-                                                            : static_cast<std::uint64_t>(statistics.double_value(i));
+                        if (rect_distance(all[n][i].box, all[m][j].box) < r_.metal1.wide_space + r_.metal2.wide_space &&
+                            nets_conflict(r_, all[n][i].route.shapes, all[m][j].route.shapes))
+                            conflicting.push_back({{n, i}, {m, j}});
         result.candidates = candidates;
-        result.conflicts = conflicts;
-        if (outcome == z3::unknown)
-            throw SolverError("routing: z3 returned unknown (" + std::string(Z3_optimize_get_reason_unknown(ctx, opt)) + ") within routing_rlimit " +
-                              std::to_string(spec_.limits.routing_rlimit));
+        result.conflicts = static_cast<int>(conflicting.size());
+
+        // Each z3 call gets a context of its own, so that its resource count is its own.
+        struct Model {
+            z3::expr_vector hard;
+            std::vector<std::vector<z3::expr>> pick;
+            z3::params params;
+            explicit Model(z3::context& ctx) : hard(ctx), params(ctx) {}
+        };
+        auto model_in = [&](z3::context& ctx) {
+            Model model(ctx);
+            model.pick.resize(all.size());
+            for (size_t n = 0; n < all.size(); ++n) {
+                z3::expr_vector choices(ctx);
+                for (size_t i = 0; i < all[n].size(); ++i) {
+                    model.pick[n].push_back(ctx.bool_const((tasks_[n].net + "_" + std::to_string(i)).c_str()));
+                    choices.push_back(model.pick[n].back());
+                }
+                model.hard.push_back(z3::atleast(choices, 1));
+                model.hard.push_back(z3::atmost(choices, 1));
+            }
+            for (const auto& [a, b] : conflicting)
+                model.hard.push_back(!(model.pick[a.first][a.second] && model.pick[b.first][b.second]));
+            model.params.set("rlimit", static_cast<unsigned>(spec_.limits.routing_rlimit));
+            model.params.set("random_seed", spec_.limits.seed);
+            return model;
+        };
+        auto account = [&](const z3::stats& statistics) {
+            for (unsigned i = 0; i < statistics.size(); ++i)
+                if (statistics.key(i) == "rlimit count") {
+                    std::uint64_t used = statistics.is_uint(i) ? statistics.uint_value(i)
+                                                               : static_cast<std::uint64_t>(statistics.double_value(i));
+                    result.rlimit_used += used;
+                    result.rlimit_max = std::max(result.rlimit_max, used);
+                }
+        };
+        auto unknown = [&](const std::string& reason) {
+            return SolverError("routing: z3 returned unknown (" + reason + ") within routing_rlimit " +
+                               std::to_string(spec_.limits.routing_rlimit));
+        };
+
+        // A plain solver decides first whether any choice exists, because that is much cheaper than optimising.
+        z3::check_result outcome;
+        {
+            z3::context ctx;
+            Model model = model_in(ctx);
+            z3::solver solver(ctx);
+            solver.set(model.params);
+            solver.add(model.hard);
+            try {
+                outcome = solver.check();
+            } catch (const z3::exception& error) {
+                throw SolverError(std::string("routing: z3 stopped: ") + error.msg());
+            }
+            account(solver.statistics());
+            if (outcome == z3::unknown) throw unknown(solver.reason_unknown());
+        }
         if (outcome == z3::sat) {
-            z3::model model = opt.get_model();
+            // the least wire, with Metal2 weighted high: the cost of a candidate is paid when it is taken
+            z3::context ctx;
+            Model model = model_in(ctx);
+            z3::optimize opt(ctx);
+            opt.set(model.params);
+            opt.add(model.hard);
             for (size_t n = 0; n < all.size(); ++n)
                 for (size_t i = 0; i < all[n].size(); ++i)
-                    if (model.eval(pick[n][i], true).is_true()) result.routes.push_back(all[n][i].route);
+                    opt.add_soft(!model.pick[n][i], static_cast<unsigned>(1 + all[n][i].route.cost / cost_unit));
+            try {
+                outcome = opt.check();
+            } catch (const z3::exception& error) {
+                throw SolverError(std::string("routing: z3 stopped: ") + error.msg());
+            }
+            account(opt.statistics());
+            if (outcome != z3::sat) throw unknown(Z3_optimize_get_reason_unknown(ctx, opt));
+            z3::model solution = opt.get_model();
+            for (size_t n = 0; n < all.size(); ++n)
+                for (size_t i = 0; i < all[n].size(); ++i)
+                    if (solution.eval(model.pick[n][i], true).is_true()) result.routes.push_back(all[n][i].route);
             result.routed = true;
             return result;
         }

@@ -16,6 +16,7 @@ struct RoutingResult {
     int candidates = 0;            // candidates in the last z3 call
     int conflicts = 0;             // conflicting pairs in the last z3 call
     std::uint64_t rlimit_used = 0; // summed over the z3 calls
+    std::uint64_t rlimit_max = 0;  // the most that one z3 call used
     std::string unrouted;          // nets that had no valid candidate, when routed is false
 };
 

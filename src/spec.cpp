@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <fstream>
+#include <limits>
 #include <sstream>
 
 #include <toml++/toml.hpp>
@@ -30,9 +31,12 @@ T required(const toml::table& table, const std::string& key, const std::string& 
     return *value;
 }
 
+// z3 takes its resource limit as a 32-bit count
 std::uint64_t required_count(const toml::table& table, const std::string& key, const std::string& source) {
     auto value = required<std::int64_t>(table, key, source);
     if (value <= 0) throw InputError(source + ": " + key + " must be a positive count");
+    if (value > static_cast<std::int64_t>(std::numeric_limits<unsigned>::max()))
+        throw InputError(source + ": " + key + " must be at most " + std::to_string(std::numeric_limits<unsigned>::max()));
     return static_cast<std::uint64_t>(value);
 }
 

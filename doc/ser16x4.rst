@@ -1,0 +1,139 @@
+Serialiser block ser16x4
+========================
+
+ser16x4 takes sixteen inputs at 312.5 Mb/s and sends them on four lanes at 1.25 Gb/s. It is the 4:1
+step of the CMOS section in "40–43-Gb/s OC-768 16:1 MUX/CMU Chipset With SFI-5 Compliance"
+(section III). Each lane takes the four inputs D0 to D3 of one word and sends them in that order, one
+unit interval (UI, 0.8 ns at 1.25 Gb/s) each, through its selector and a TBUF whose enable turns the
+lane off. The four lanes use different selectors (MUX4_X2, MUX4_X4, PSEL4_X2 on four phases, and a
+tree of MUX2I), so that the block places every row cell of the library. Until the release 2 cells
+exist, the block is built with its MUX2I tree and TINV legs alone.
+
+This description replaces the two-bit phase count at the bit clock of "ixsel architecture", section
+"Serialiser block". The rules below come from the second review in "Design review findings",
+section "Second review", and each has its row in signoff/pending until the block and its benches
+show it.
+
+Lane
+----
+
+A lane holds its data flip-flops, its count, its selector, the TBUF and a duty-cycle trim on its
+clock. The flip-flops are the kit's sg13g2_dfrbp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Signal
+     - Direction
+     - Function
+   * - D0 to D3
+     - input
+     - The four bits of one word, sent in the order D0, D1, D2, D3.
+   * - word clock
+     - input
+     - 312.5 MHz at 1.25 Gb/s, one period a word, 50% duty cycle.
+   * - lane clock
+     - input
+     - Half the bit rate (625 MHz at 1.25 Gb/s). It passes the lane's trim before it reaches the
+       flip-flops and the selects.
+   * - reset
+     - input
+     - Asserted low. Released in step with the word clock, it sets the count.
+   * - lane enable
+     - input
+     - The TBUF enable. The lane output is three-state while it is low.
+   * - trim enables
+     - input
+     - One enable for each TINV leg of the trim.
+   * - trim direction
+     - input
+     - Static. Low makes the enabled legs lengthen the high phase of the lane clock, high shortens it.
+   * - output
+     - output
+     - The serial stream at the TBUF output.
+
+Data retiming
+-------------
+
+All four inputs change at one moment if they are retimed on one word-clock edge, and at every moment
+one of them is being sent. A change inside a slot spoils that slot's bit, and a change on a slot
+boundary races the selects. We therefore retime on both edges of the word clock. All four inputs are
+taken on its rising edge. D2 and D3 then pass a second flip-flop on the falling edge, so they change
+half a word later. The rising edge is placed at the start of slot 3 and the falling edge at the
+start of slot 1. Each pair then changes midway through the other pair's two slots, and every input
+is stable from at least one UI before its own slot to one UI after it. The table gives one word at
+1.25 Gb/s, with time counted from the start of slot 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 40 28
+
+   * - Input
+     - Sent in
+     - Retimed on
+     - Changes at
+   * - D0
+     - slot 0, 0 to 0.8 ns
+     - the rising edge
+     - −0.8 ns
+   * - D1
+     - slot 1, 0.8 to 1.6 ns
+     - the rising edge
+     - −0.8 ns
+   * - D2
+     - slot 2, 1.6 to 2.4 ns
+     - the rising edge, then the falling edge
+     - 0.8 ns
+   * - D3
+     - slot 3, 2.4 to 3.2 ns
+     - the rising edge, then the falling edge
+     - 0.8 ns
+
+The same rule holds for every selector. In the MUX2I tree and in PSEL4_X2 each input is sent in
+one slot, and it must be stable around that slot in the same way.
+
+Count and selects
+-----------------
+
+The count runs on the lane clock at half the bit rate. A kit flip-flop whose Q_N feeds its own D,
+with no gate in the loop, needs 0.41 ns of clock to output and setup at the ss corner, which does
+not fit the 0.40 ns UI at the eye_rate target of 2.5 Gb/s. At half rate each loop has a whole
+lane-clock period, which is 0.8 ns at 2.5 Gb/s. For the MUX4 lanes, S1 is a flip-flop that toggles
+once a lane-clock period, and S0 is the lane clock itself, delayed to match the flip-flop's clock to
+Q delay so that S0 and S1 change together where both move. PSEL4_X2 takes its four phases from two
+such flip-flops, one on each edge of the lane clock, and their complements. The MUX2I tree uses S0
+in its first stage and S1 in its second.
+
+Since S0 is the lane clock, the duty cycle of the lane clock sets the width of the even bits against
+the odd ones. This is why the trim below matters to the eye.
+
+The count has a reset, which is released in step with the word clock. After every start, the count
+stands at the value that begins slot 3 at each rising edge of the word clock, so every lane sends
+the four bits of one word in order. Without it, a lane could run two slots late, and a receiver that
+frames on D0 would get halves of two words, with an open eye, until power is removed. The functional
+simulation of the lanes starts each lane from every state of its count.
+
+Duty-cycle trim
+---------------
+
+The lane clock passes a kit inverter with TINV legs in parallel, as in "A 40-to-64Gb/s NRZ
+Transmitter with Supply-Regulated Front-End in 16nm FinFET". A leg whose A input follows the clock
+only adds drive to both edges, so it cannot correct the duty cycle. The legs' A inputs are therefore
+tied to the static trim direction bit. An enabled leg then pulls the clock node towards one rail
+for the whole cycle. It lengthens one phase of the clock and shortens the other, and it draws
+current while it fights the main inverter. The trim enables set how many legs pull.
+
+The main inverter must overpower every leg, so that the clock still swings close to both rails with
+all legs on. In our study at tt, an sg13g2_inv_4 with two TINV_X1 legs at 10 fF moved the duty cycle
+both ways, but an sg13g2_inv_1 could not hold the clock against two legs. The figures are in "Design
+review findings", section "Second review". The trim bench of "Benches", section "Trim", shows the
+duty cycle of the lane clock moving both ways at both corners.
+
+Flow
+----
+
+The block is built with OpenROAD-flow-scripts as "ixsel architecture", section "Serialiser block",
+describes it. Its netlist is structural Verilog, given to the flow through SYNTH_NETLIST_FILES
+because the trim node has several drivers, and our instances and the trim nets are dont_touch. The
+routed .odb and .gds go to signoff's routed check.

@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Runs the ixsel program on bad input, on count limits and on the release cells."""
+
+import json
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+import unittest
+
+SOURCE = pathlib.Path(os.environ.get("IXSEL_SOURCE_DIR", pathlib.Path(__file__).resolve().parent.parent))
+SPEC_CASES = SOURCE / "tests" / "cases" / "specs"
+WRITER = SOURCE / "scripts" / "gds_klayout.py"
+COMPARE = SOURCE / "tests" / "compare_gds.py"
+KIT = "ihp-sg13g2"
+RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+# the kit files that the generator reads
+KIT_FILES = [
+    RULE_FILE,
+    "libs.tech/klayout/tech/sg13g2.lyp",
+    "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+    "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+    "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl",
+]
+
+
+def program():
+    path = os.environ.get("IXSEL")
+    if not path:
+        raise RuntimeError("IXSEL is not set; ctest gives the path of the built ixsel")
+    if not os.access(path, os.X_OK):
+        raise RuntimeError(f"IXSEL={path} is not an executable program")
+    return path
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return pathlib.Path(root)
+
+
+def build(spec, out, *options):
+    return subprocess.run([program(), "build", "--spec", str(spec), "--out", str(out), *map(str, options)],
+                          cwd=SOURCE, capture_output=True, text=True, check=False)
+
+
+def run_script(script, *arguments):
+    return subprocess.run([sys.executable, str(script), *map(str, arguments)],
+                          cwd=SOURCE, capture_output=True, text=True, check=False)
+
+
+def files_under(folder):
+    folder = pathlib.Path(folder)
+    if not folder.exists():
+        return []
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+
+
+def spec_with_solver(folder, cell, **solver):
+    """A copy of cells/CELL.toml in FOLDER with the given [solver] keys added."""
+    text = (SOURCE / "cells" / f"{cell}.toml").read_text()
+    spec = tomllib.loads(text)
+    if "solver" not in spec or list(spec)[-1] != "solver":
+        raise RuntimeError(f"cells/{cell}.toml must end with its [solver] table")
+    for key, value in solver.items():
+        if key in spec["solver"]:
+            raise RuntimeError(f"cells/{cell}.toml already sets {key}")
+        text += f"{key} = {value}\n"
+    if tomllib.loads(text)["solver"] != {**spec["solver"], **solver}:
+        raise RuntimeError(f"the [solver] keys {solver} did not go into the [solver] table")
+    path = pathlib.Path(folder) / f"{cell}.toml"
+    path.write_text(text)
+    return path
+
+
+class Scratch(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory(prefix="ixsel_cli_")
+        self.path = pathlib.Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+
+class BadInput(Scratch):
+    def kit_copy(self):
+        root = self.path / "pdk"
+        for relative in KIT_FILES:
+            target = root / KIT / relative
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(pdk_root() / KIT / relative, target)
+        return root
+
+    def assert_refused(self, result, out, *names):
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertTrue(result.stderr.startswith("ixsel: error: "), result.stderr)
+        for name in names:
+            self.assertIn(name, result.stderr)
+        self.assertEqual(files_under(out), [], f"a refused build wrote files: {result.stderr}")
+
+    def test_unknown_family(self):
+        out = self.path / "out"
+        self.assert_refused(build(SPEC_CASES / "unknown_family.toml", out), out, "unknown_family.toml",
+                            "unknown family ADDER")
+
+    def test_drive_0(self):
+        out = self.path / "out"
+        self.assert_refused(build(SPEC_CASES / "drive_0.toml", out), out, "drive_0.toml", "drive", "not 0")
+
+    def test_height_3(self):
+        out = self.path / "out"
+        self.assert_refused(build(SPEC_CASES / "height_3.toml", out), out, "height_3.toml", "height", "not 3")
+
+    def test_missing_function(self):
+        out = self.path / "out"
+        self.assert_refused(build(SPEC_CASES / "missing_function.toml", out), out, "missing_function.toml",
+                            "missing key function")
+
+    def test_kit_copy_builds(self):
+        out = self.path / "out"
+        result = build(SOURCE / "cells" / "TINV_X1.toml", out, "--pdk-root", self.kit_copy())
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertIn("gds/TINV_X1.gds", files_under(out))
+
+    def test_garbled_rule_file(self):
+        root = self.kit_copy()
+        rule_file = root / KIT / RULE_FILE
+        text = rule_file.read_text()
+        rule_file.write_text(text[: len(text) // 2])
+        out = self.path / "out"
+        self.assert_refused(build(SOURCE / "cells" / "TINV_X1.toml", out, "--pdk-root", root), out,
+                            "sg13g2_tech_default.json")
+
+    def test_missing_rule_key(self):
+        root = self.kit_copy()
+        rule_file = root / KIT / RULE_FILE
+        lines = rule_file.read_text().splitlines(keepends=True)
+        kept = [line for line in lines if '"Gat_b":' not in line]
+        self.assertEqual(len(lines) - len(kept), 1, "the kit's rule file should hold Gat_b on one line")
+        rule_file.write_text("".join(kept))
+        out = self.path / "out"
+        self.assert_refused(build(SOURCE / "cells" / "TINV_X1.toml", out, "--pdk-root", root), out,
+                            "Gat_b", "sg13g2_tech_default.json")
+
+    def test_kit_nokit(self):
+        out = self.path / "out"
+        self.assert_refused(build(SOURCE / "cells" / "TINV_X1.toml", out, "--kit", "nokit"), out, "nokit")
+
+
+class CountLimits(Scratch):
+    """TINV_X1 with each z3 count limit one step under, and exactly at, what its own build used."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.class_folder = tempfile.TemporaryDirectory(prefix="ixsel_cli_limits_")
+        out = pathlib.Path(cls.class_folder.name) / "first"
+        cls.first = build(SOURCE / "cells" / "TINV_X1.toml", out)
+        cls.report = None
+        if cls.first.returncode == 0:
+            cls.report = json.loads((out / "reports" / "TINV_X1.json").read_text())
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.class_folder.cleanup()
+
+    def used(self, key):
+        self.assertEqual(self.first.returncode, 0, self.first.stdout + self.first.stderr)
+        self.assertIn(key, self.report)
+        value = self.report[key]
+        self.assertIsInstance(value, int)
+        self.assertGreater(value, 1, f"{key} of TINV_X1 is {value}")
+        return value
+
+    def assert_limit_one_short(self, step, key):
+        limit = self.used(f"{key}_max") - 1
+        out = self.path / "out"
+        result = build(spec_with_solver(self.path, "TINV_X1", **{key: limit}), out)
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertTrue(result.stderr.startswith("ixsel: error: "), result.stderr)
+        for name in ("TINV_X1", step, key, str(limit)):
+            self.assertIn(name, result.stderr)
+        written = files_under(out)
+        for view in ("gds/TINV_X1.gds", "lef/TINV_X1.lef", "geometry/TINV_X1.json"):
+            self.assertNotIn(view, written, result.stderr)
+        self.assertEqual([path for path in written if path.endswith((".gds", ".lef"))], [], written)
+
+    def assert_limit_exact(self, key):
+        limit = self.used(f"{key}_max")
+        out = self.path / "out"
+        result = build(spec_with_solver(self.path, "TINV_X1", **{key: limit}), out)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        written = files_under(out)
+        for view in ("gds/TINV_X1.gds", "lef/TINV_X1.lef", "geometry/TINV_X1.json"):
+            self.assertIn(view, written)
+        report = json.loads((out / "reports" / "TINV_X1.json").read_text())
+        self.assertEqual(report[f"{key}_max"], limit)
+
+    def test_placement_limit_one_short(self):
+        self.assert_limit_one_short("placement", "placement_rlimit")
+
+    def test_routing_limit_one_short(self):
+        self.assert_limit_one_short("routing", "routing_rlimit")
+
+    def test_placement_limit_exact(self):
+        self.assert_limit_exact("placement_rlimit")
+
+    def test_routing_limit_exact(self):
+        self.assert_limit_exact("routing_rlimit")
+
+
+class ReleaseCells(unittest.TestCase):
+    """MUX2I_X1 and TINV_X1, each built once for the width and GDS tests."""
+
+    CELLS = ("MUX2I_X1", "TINV_X1")
+
+    @classmethod
+    def setUpClass(cls):
+        cls.class_folder = tempfile.TemporaryDirectory(prefix="ixsel_cli_cells_")
+        cls.out = pathlib.Path(cls.class_folder.name) / "build"
+        cls.results = {cell: build(SOURCE / "cells" / f"{cell}.toml", cls.out) for cell in cls.CELLS}
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.class_folder.cleanup()
+
+    def built(self, cell):
+        result = self.results[cell]
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+    def assert_width_not_above_greedy(self, cell):
+        self.built(cell)
+        report = json.loads((self.out / "reports" / f"{cell}.json").read_text())
+        solver, greedy = report["placement"]["sites"], report["greedy"]["sites"]
+        self.assertIsInstance(solver, int)
+        self.assertIsInstance(greedy, int)
+        self.assertLessEqual(solver, greedy, f"{cell}: z3 placement {solver} sites, greedy {greedy}")
+
+    def assert_gds_writers_agree(self, cell):
+        self.built(cell)
+        klayout_gds = pathlib.Path(self.class_folder.name) / f"{cell}.klayout.gds"
+        written = run_script(WRITER, self.out / "geometry" / f"{cell}.json", klayout_gds)
+        self.assertEqual(written.returncode, 0, written.stdout + written.stderr)
+        compared = run_script(COMPARE, self.out / "gds" / f"{cell}.gds", klayout_gds)
+        self.assertEqual(compared.returncode, 0, compared.stdout + compared.stderr)
+
+    def test_mux2i_x1_width_not_above_greedy(self):
+        self.assert_width_not_above_greedy("MUX2I_X1")
+
+    def test_tinv_x1_width_not_above_greedy(self):
+        self.assert_width_not_above_greedy("TINV_X1")
+
+    def test_mux2i_x1_gds_writers_agree(self):
+        self.assert_gds_writers_agree("MUX2I_X1")
+
+    def test_tinv_x1_gds_writers_agree(self):
+        self.assert_gds_writers_agree("TINV_X1")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,188 @@
+#include <gtest/gtest.h>
+
+
+#include <cstdlib>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "conflicts.hpp"
+#include "rules.hpp"
+
+using namespace ixsel;
+
+namespace {
+
+RoutingRules kit_routing_rules() {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set; the rule checks use the kit's rule table");
+    return routing_rules(load_rules("ihp-sg13g2", root));
+}
+
+std::string describe(const Rect& r) {
+    return "(" + std::to_string(r.x0) + ", " + std::to_string(r.y0) + "; " + std::to_string(r.x1) + ", " +
+           std::to_string(r.y1) + ")";
+}
+
+// nets_conflict of one shape against another, checked in both orders
+bool conflict(const RoutingRules& rules, const NetRect& a, const NetRect& b) {
+    bool forward = nets_conflict(rules, {a}, {b});
+    bool backward = nets_conflict(rules, {b}, {a});
+    EXPECT_EQ(forward, backward) << describe(a.rect) << " and " << describe(b.rect) << " differ with the order";
+    return forward;
+}
+
+NetRect metal1(const Rect& r) { return {Layer::Metal1, r}; }
+NetRect metal2(const Rect& r) { return {Layer::Metal2, r}; }
+NetRect via1(const Rect& r) { return {Layer::Via1, r}; }
+
+}  // namespace
+
+TEST(Conflicts, RuleTable) {
+    RoutingRules rules = kit_routing_rules();
+    EXPECT_EQ(rules.metal1.width, 160);       // M1.a
+    EXPECT_EQ(rules.metal1.space, 180);       // M1.b
+    EXPECT_EQ(rules.metal1.wide_space, 220);  // M1.e
+    EXPECT_EQ(rules.metal1.wide_width, 300);  // M1.e wide
+    EXPECT_EQ(rules.metal1.wide_run, 1000);   // M1.e parallel run
+    EXPECT_DOUBLE_EQ(rules.metal1.min_area, 90000.0);  // M1.d = 0.09 um2
+    EXPECT_EQ(rules.metal2.width, 200);       // Mn.a
+    EXPECT_EQ(rules.metal2.space, 210);       // Mn.b
+    EXPECT_EQ(rules.via_size, 190);           // V1.a
+    EXPECT_EQ(rules.via_space, 220);          // V1.b
+}
+
+TEST(Conflicts, Metal1Space) {
+    RoutingRules rules = kit_routing_rules();
+    NetRect wire = metal1({0, 0, 160, 1000});
+    EXPECT_TRUE(conflict(rules, wire, metal1({339, 0, 499, 1000})));   // 179 nm
+    EXPECT_FALSE(conflict(rules, wire, metal1({340, 0, 500, 1000})));  // 180 nm
+}
+
+TEST(Conflicts, Metal2Space) {
+    RoutingRules rules = kit_routing_rules();
+    NetRect wire = metal2({0, 0, 200, 1000});
+    EXPECT_TRUE(conflict(rules, wire, metal2({409, 0, 609, 1000})));   // 209 nm
+    EXPECT_FALSE(conflict(rules, wire, metal2({410, 0, 610, 1000})));  // 210 nm
+}
+
+TEST(Conflicts, Via1Space) {
+    RoutingRules rules = kit_routing_rules();
+    NetRect via = via1({0, 0, 190, 190});
+    EXPECT_TRUE(conflict(rules, via, via1({409, 0, 599, 190})));   // 219 nm
+    EXPECT_FALSE(conflict(rules, via, via1({410, 0, 600, 190})));  // 220 nm
+}
+
+TEST(Conflicts, LayersApart) {
+    RoutingRules rules = kit_routing_rules();
+    EXPECT_FALSE(conflict(rules, metal1({0, 0, 160, 1000}), metal2({0, 0, 200, 1000})));
+    EXPECT_FALSE(conflict(rules, metal1({0, 0, 160, 1000}), via1({0, 0, 190, 190})));
+}
+
+TEST(Conflicts, WideMetal1Space) {
+    RoutingRules rules = kit_routing_rules();
+
+    // 310 nm wide, beside a wire with a parallel run of 1005 nm
+    NetRect wide = metal1({0, 0, 310, 2000});
+    EXPECT_TRUE(conflict(rules, wide, metal1({529, 0, 689, 1005})));   // 219 nm
+    EXPECT_FALSE(conflict(rules, wide, metal1({530, 0, 690, 1005})));  // 220 nm
+
+    // the same with a run of exactly 1000 nm
+    EXPECT_FALSE(conflict(rules, wide, metal1({529, 0, 689, 1000})));  // 219 nm
+    EXPECT_TRUE(conflict(rules, wide, metal1({489, 0, 649, 1000})));   // 179 nm
+    EXPECT_FALSE(conflict(rules, wide, metal1({490, 0, 650, 1000})));  // 180 nm
+
+    // exactly 300 nm wide is not wide
+    NetRect limit = metal1({0, 0, 300, 2000});
+    EXPECT_FALSE(conflict(rules, limit, metal1({519, 0, 679, 1005})));  // 219 nm
+}
+
+TEST(Conflicts, NetsConflictEitherOrder) {
+    RoutingRules rules = kit_routing_rules();
+    std::vector<NetRect> first{metal1({0, 0, 160, 1000}), metal1({0, 0, 310, 2000}), metal2({1000, 0, 1200, 400})};
+    std::vector<NetRect> near_wide{metal1({529, 0, 689, 1005}), metal2({1000, 800, 1200, 1200})};
+    std::vector<NetRect> apart{metal1({530, 0, 690, 1005}), metal2({1000, 610, 1200, 1200})};
+    std::vector<NetRect> near_metal2{metal1({530, 0, 690, 1005}), metal2({1000, 609, 1200, 1200})};
+
+    EXPECT_TRUE(nets_conflict(rules, first, near_wide));
+    EXPECT_TRUE(nets_conflict(rules, near_wide, first));
+    EXPECT_FALSE(nets_conflict(rules, first, apart));
+    EXPECT_FALSE(nets_conflict(rules, apart, first));
+    EXPECT_TRUE(nets_conflict(rules, first, near_metal2));
+    EXPECT_TRUE(nets_conflict(rules, near_metal2, first));
+}
+
+TEST(Conflicts, NotchJoinedAtOneEnd) {
+    RoutingRules rules = kit_routing_rules();
+
+    // two wires 170 nm apart, joined along the top
+    std::vector<NetRect> net{metal1({0, 0, 160, 1000}), metal1({330, 0, 490, 1000}), metal1({0, 1000, 490, 1160})};
+    NetIssue issue = first_net_issue(rules, net);
+    EXPECT_NE(issue.what.find("notch"), std::string::npos) << "issue: \"" << issue.what << "\"";
+    EXPECT_FALSE(issue.area);
+    ASSERT_TRUE(issue.has_fill) << issue.what;
+    EXPECT_EQ(issue.fill.layer, Layer::Metal1);
+    EXPECT_EQ(issue.fill.rect, (Rect{160, 0, 330, 1000})) << "fill " << describe(issue.fill.rect);
+
+    // the fill closes the notch
+    net.push_back(issue.fill);
+    EXPECT_EQ(first_net_issue(rules, net).what, "");
+}
+
+TEST(Conflicts, NoNotchAtSpace) {
+    RoutingRules rules = kit_routing_rules();
+    std::vector<NetRect> net{metal1({0, 0, 160, 1000}), metal1({340, 0, 500, 1000}), metal1({0, 1000, 500, 1160})};
+    EXPECT_EQ(first_net_issue(rules, net).what, "");
+}
+
+TEST(Conflicts, NoNotchWhereGapIsFilled) {
+    RoutingRules rules = kit_routing_rules();
+    std::vector<NetRect> net{metal1({0, 0, 160, 1000}), metal1({330, 0, 490, 1000}), metal1({160, 0, 330, 1000})};
+    EXPECT_EQ(first_net_issue(rules, net).what, "");
+}
+
+TEST(Conflicts, CornerTouch) {
+    RoutingRules rules = kit_routing_rules();
+    std::vector<NetRect> net{metal1({0, 0, 300, 300}), metal1({300, 300, 600, 600})};
+    NetIssue issue = first_net_issue(rules, net);
+    EXPECT_NE(issue.what.find("corner"), std::string::npos) << "issue: \"" << issue.what << "\"";
+    EXPECT_TRUE(issue.has_fill);
+}
+
+TEST(Conflicts, Metal1Area) {
+    RoutingRules rules = kit_routing_rules();
+
+    // 160 x 560 nm = 89 600 nm2 = 0.0896 um2, under M1.d = 0.09 um2
+    NetIssue under = first_net_issue(rules, {metal1({0, 0, 160, 560})});
+    EXPECT_TRUE(under.area) << "issue: \"" << under.what << "\"";
+    EXPECT_NE(under.what.find("area"), std::string::npos) << "issue: \"" << under.what << "\"";
+
+    // two pieces of 160 x 300 nm that overlap by 40 nm: 48 000 + 48 000 - 6 400 = 89 600 nm2
+    NetIssue overlapping = first_net_issue(rules, {metal1({0, 0, 160, 300}), metal1({0, 260, 160, 560})});
+    EXPECT_TRUE(overlapping.area) << "issue: \"" << overlapping.what << "\"";
+
+    // 200 x 450 nm = 90 000 nm2 = 0.09 um2
+    EXPECT_EQ(first_net_issue(rules, {metal1({0, 0, 200, 450})}).what, "");
+
+    // 160 x 565 nm = 90 400 nm2 = 0.0904 um2
+    EXPECT_EQ(first_net_issue(rules, {metal1({0, 0, 160, 565})}).what, "");
+}
+
+// An empty rectangle is a garbled input: it must be reported, wherever it lies.
+TEST(Conflicts, EmptyRectangle) {
+    RoutingRules rules = kit_routing_rules();
+
+    // apart from the net's wire
+    NetIssue apart = first_net_issue(rules, {metal1({0, 0, 300, 1000}), metal1({600, 200, 600, 500})});
+    EXPECT_NE(apart.what, "") << "empty rectangle beside the wire passed";
+
+    // inside the net's wire
+    NetIssue inside = first_net_issue(rules, {metal1({0, 0, 300, 1000}), metal1({100, 200, 100, 500})});
+    EXPECT_NE(inside.what, "") << "empty rectangle inside the wire passed";
+
+    // as the only shape of a net beside another net: a garbled input, refused in either order
+    std::vector<NetRect> other{metal1({0, 0, 300, 1000})};
+    std::vector<NetRect> empty{metal1({400, 200, 400, 500})};
+    EXPECT_THROW(nets_conflict(rules, other, empty), std::invalid_argument);
+    EXPECT_THROW(nets_conflict(rules, empty, other), std::invalid_argument);
+}

@@ -1,0 +1,106 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <iterator>
+#include <string>
+#include <vector>
+
+#include "rules.hpp"
+#include "spec.hpp"
+
+namespace fs = std::filesystem;
+using namespace ixsel;
+
+namespace {
+
+const std::string tinv_spec = R"(name = "TINV_X1"
+family = "TINV"
+drive = 1
+height = 1
+function = "Y = EN ? !A : Z"
+pins = ["A", "EN", "Y", "VDD", "VSS"]
+
+[solver]
+seed = 1
+)";
+
+std::string replaced(const std::string& text, const std::string& from, const std::string& to) {
+    auto at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("the spec text has no " + from);
+    return text.substr(0, at) + to + text.substr(at + from.size());
+}
+
+std::string case_text(const std::string& name) {
+    fs::path path = fs::path(IXSEL_SOURCE_DIR) / "tests" / "cases" / "specs" / name;
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path.string());
+    return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
+}
+
+// the message of the InputError that parse_spec throws, or a note that it threw none
+std::string spec_error(const std::string& text, const std::string& source) {
+    try {
+        parse_spec(text, source);
+    } catch (const InputError& error) {
+        return error.what();
+    } catch (const std::exception& error) {
+        return std::string("<not an InputError: ") + error.what() + ">";
+    }
+    return "<no error>";
+}
+
+void expect_refused(const std::string& text, const std::string& source, const std::vector<std::string>& parts) {
+    std::string message = spec_error(text, source);
+    for (const auto& part : parts) EXPECT_NE(message.find(part), std::string::npos) << "\"" << part << "\" not in: " << message;
+}
+
+}  // namespace
+
+TEST(Spec, ReleaseCellsParse) {
+    for (const char* cell : {"MUX2I_X1", "TINV_X1"}) {
+        CellSpec spec = load_spec(fs::path(IXSEL_SOURCE_DIR) / "cells" / (std::string(cell) + ".toml"));
+        EXPECT_EQ(spec.name, cell);
+        EXPECT_EQ(spec.drive, 1) << cell;
+        EXPECT_EQ(spec.height, 1) << cell;
+        EXPECT_EQ(spec.limits.seed, 1u) << cell;
+    }
+    CellSpec spec = parse_spec(tinv_spec, "tinv");
+    EXPECT_EQ(spec.family, "TINV");
+    EXPECT_EQ(spec.pins, (std::vector<std::string>{"A", "EN", "Y", "VDD", "VSS"}));
+}
+
+TEST(Spec, UnknownFamily) {
+    expect_refused(case_text("unknown_family.toml"), "unknown_family.toml", {"unknown_family.toml", "unknown family ADDER"});
+}
+
+TEST(Spec, DriveZero) {
+    expect_refused(case_text("drive_0.toml"), "drive_0.toml", {"drive_0.toml", "drive must be 1 or more", "not 0"});
+}
+
+TEST(Spec, HeightThree) {
+    expect_refused(case_text("height_3.toml"), "height_3.toml", {"height_3.toml", "height", "not 3"});
+}
+
+TEST(Spec, MissingFunction) {
+    expect_refused(case_text("missing_function.toml"), "missing_function.toml",
+                   {"missing_function.toml", "missing key function"});
+}
+
+TEST(Spec, FunctionOfAnotherFamily) {
+    std::string text = replaced(tinv_spec, "Y = EN ? !A : Z", "Y = EN ? A : Z");
+    expect_refused(text, "tinv_function", {"tinv_function", "Y = EN ? A : Z", "TINV function"});
+}
+
+TEST(Spec, PinsOfAnotherFamily) {
+    std::string missing = replaced(tinv_spec, R"(["A", "EN", "Y", "VDD", "VSS"])", R"(["A", "EN", "Y", "VDD"])");
+    expect_refused(missing, "tinv_no_vss", {"tinv_no_vss", "pins must be A EN VDD VSS Y"});
+
+    std::string mux = replaced(tinv_spec, R"(["A", "EN", "Y", "VDD", "VSS"])", R"(["D0", "D1", "S", "Y", "VDD", "VSS"])");
+    expect_refused(mux, "tinv_mux_pins", {"tinv_mux_pins", "pins must be A EN VDD VSS Y"});
+}
+
+TEST(Spec, UnknownSolverKey) {
+    std::string text = replaced(tinv_spec, "seed = 1\n", "seed = 1\ntimeout = 10\n");
+    expect_refused(text, "tinv_timeout", {"tinv_timeout", "[solver]", "unknown key timeout"});
+}
