@@ -69,16 +69,17 @@ cell: $(IXSEL)
 	@test -f cells/$(CELL).toml || { echo "no spec cells/$(CELL).toml" >&2; exit 1; }
 	$(IXSEL) build --spec cells/$(CELL).toml --out $(BUILD) --kit $(KIT) --pdk-root $(PDK_ROOT) --placer $(PLACER)
 
-# committed views from the built ones
-views: cells
-	mkdir -p cdl lef verilog
+# committed views and reports from the built ones
+views: cells report
+	mkdir -p cdl lef verilog reports
 	cp $(foreach cell,$(CELLS),$(BUILD)/cdl/$(cell).cdl) cdl/
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) $(wildcard $(BUILD)/lef/ixsel_sites.lef) lef/
 	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
+	cp $(BUILD)/reports/cells.md reports/
 
 # width report
 report: cells
-	$(PYTHON) scripts/cells_report.py $(BUILD)/lef reports/cells.md
+	$(PYTHON) scripts/cells_report.py $(BUILD)/lef $(BUILD)/reports/cells.md
 
 # unit tests, sign-off and the pending list
 check: all

@@ -48,9 +48,9 @@ names its row in signoff/pending, which ``make check`` prints on every CI run.
      - z3 chooses among candidate trees that a maze search finds for each net, with rule conflicts
        as constraints. The fingers of one device are placed as one group. The largest shape is
        timed first.
-     - tests/test_router.cpp routes a TBUF-shaped netlist of 68 fingers within the count limit,
-       and signoff's drc judges every routed cell. While that netlist does not route, the miss
-       stands as ``plan:route_tbuf_x16``.
+     - tests/test_route_tbuf.py places and routes a TBUF-shaped netlist of 68 fingers within the
+       count limits of its spec, and signoff's drc judges every routed cell. Neither step succeeds
+       yet, and the two misses stand as ``miss:place_tbuf_x16`` and ``miss:route_tbuf_x16``.
    * - 5
      - The power grid puts a Metal2 pad on every rail under a TopMetal1 stripe. A double-height
        cell crosses its middle VDD rail in Metal2, so one placed under a stripe shorts to VDD.
@@ -121,11 +121,11 @@ names its row in signoff/pending, which ``make check`` prints on every CI run.
 Second review
 -------------
 
-A second review of the plan raised six cases (issue 7), found by reading the plan and the
-specification. We checked each against the text of "ixsel architecture" and the specification's
-limits in signoff/ixsel.limits.toml, simulated case 5 on the TINV_X1 schematic, and read the kit's
-slow Liberty for case 4. All six hold, case 4 only for the 2.5 Gb/s target of eye_rate and case 6
-for nine cells rather than seven. None of the parts concerned is built yet, so each fix stands as a
+A second review of the plan, "Cases from a second review of the plan", raised six cases found by
+reading the plan and the specification. We checked each against the text of "ixsel architecture"
+and the specification's limits in signoff/ixsel.limits.toml, simulated case 5 on the TINV_X1
+schematic, and read the kit's slow Liberty for case 4. All six hold, case 4 only for the 2.5 Gb/s
+target of eye_rate and case 6 for nine cells rather than seven. None of the parts concerned is built yet, so each fix stands as a
 rule in "Serialiser block ser16x4" or "Benches" and as a row in signoff/pending.
 
 .. list-table::

@@ -93,7 +93,8 @@ private:
     std::vector<Candidate> one_candidate(const NetTask& task, std::mt19937& rng, int index,
                                          const std::map<int, int>& used, const std::vector<char>& blocked,
                                          const std::vector<double>& pressure,
-                                         const std::vector<std::vector<Candidate>>& pool, size_t self);
+                                         const std::vector<double>& strip_pressure);
+    std::vector<double> strip_pressure_on(size_t task, const std::vector<std::vector<Candidate>>& pool) const;
     std::vector<double> pressure_on(size_t task, const std::vector<std::vector<Candidate>>& pool) const;
     void index_candidate(Candidate& candidate) const;
     std::optional<Candidate> shapes_of(const NetTask& task, const std::set<int>& edges,
@@ -102,6 +103,7 @@ private:
     std::vector<char> blocked_edges(const std::string& net) const;
     long long edge_cost(int a, int b) const;
     std::vector<int> neighbours(int node) const;
+    int neighbours(int node, int (&result)[5]) const;
 };
 
 void Router::build_grid() {
@@ -288,15 +290,21 @@ long long Router::edge_cost(int a, int b) const {
     return grid_.layer_of(a) == metal2 ? length * metal2_weight : length;
 }
 
-std::vector<int> Router::neighbours(int node) const {
-    std::vector<int> result;
+int Router::neighbours(int node, int (&result)[5]) const {
+    int count = 0;
     int layer = grid_.layer_of(node), ix = grid_.ix_of(node), iy = grid_.iy_of(node);
-    if (ix > 0) result.push_back(grid_.node(layer, ix - 1, iy));
-    if (ix + 1 < grid_.nx) result.push_back(grid_.node(layer, ix + 1, iy));
-    if (iy > 0) result.push_back(grid_.node(layer, ix, iy - 1));
-    if (iy + 1 < grid_.ny) result.push_back(grid_.node(layer, ix, iy + 1));
-    result.push_back(grid_.node(1 - layer, ix, iy));
-    return result;
+    if (ix > 0) result[count++] = grid_.node(layer, ix - 1, iy);
+    if (ix + 1 < grid_.nx) result[count++] = grid_.node(layer, ix + 1, iy);
+    if (iy > 0) result[count++] = grid_.node(layer, ix, iy - 1);
+    if (iy + 1 < grid_.ny) result[count++] = grid_.node(layer, ix, iy + 1);
+    result[count++] = grid_.node(1 - layer, ix, iy);
+    return count;
+}
+
+std::vector<int> Router::neighbours(int node) const {
+    int found[5];
+    int count = neighbours(node, found);
+    return std::vector<int>(found, found + count);
 }
 
 int Router::edge_id(int a, int b) const {
@@ -318,14 +326,13 @@ std::vector<char> Router::blocked_edges(const std::string& net) const {
 std::vector<Candidate> Router::one_candidate(const NetTask& task, std::mt19937& rng, int index,
                                              const std::map<int, int>& used, const std::vector<char>& blocked,
                                              const std::vector<double>& pressure,
-                                             const std::vector<std::vector<Candidate>>& pool, size_t self) {
+                                             const std::vector<double>& strip_pressure) {
     const int count = grid_.count();
     std::uniform_real_distribution<double> jitter(0.0, 0.6);
-    std::map<int, double> weight;
+    std::vector<double> weight(static_cast<size_t>(count) * 3, -1.0);
     auto cost = [&](int a, int b) {
         int id = edge_id(a, b);
-        auto it = weight.find(id);
-        if (it != weight.end()) return it->second;
+        if (weight[id] >= 0) return weight[id];
         double c = static_cast<double>(edge_cost(a, b));
         // every third tree takes Metal2 and vias at a low price, so that trees over Metal2 are offered too
         if (index % 3 == 2 && grid_.layer_of(a) != grid_.layer_of(b)) c = via_cost / 3;
@@ -350,19 +357,33 @@ std::vector<Candidate> Router::one_candidate(const NetTask& task, std::mt19937& 
         for (int n : option.nodes) tree.insert(n);
     };
 
+    // A* from the whole tree to the nearest target. Every edge costs at least its length, so the distance
+    // to the targets' bounding box never overestimates.
+    std::vector<double> reached(count, 1e30);
+    std::vector<int> previous(count, -1);
     auto search = [&](const std::map<int, int>& targets) -> std::optional<int> {
-        std::vector<double> distance(count, 1e30);
-        std::vector<int> previous(count, -1);
+        Rect box{grid_.xs.back(), grid_.ys.back(), grid_.xs.front(), grid_.ys.front()};
+        for (const auto& [n, option] : targets) {
+            Coord x = grid_.xs[grid_.ix_of(n)], y = grid_.ys[grid_.iy_of(n)];
+            box = {std::min(box.x0, x), std::min(box.y0, y), std::max(box.x1, x), std::max(box.y1, y)};
+        }
+        auto estimate = [&](int n) {
+            Coord x = grid_.xs[grid_.ix_of(n)], y = grid_.ys[grid_.iy_of(n)];
+            return static_cast<double>(std::max<Coord>({0, box.x0 - x, x - box.x1}) + std::max<Coord>({0, box.y0 - y, y - box.y1}));
+        };
+        std::fill(reached.begin(), reached.end(), 1e30);
+        std::fill(previous.begin(), previous.end(), -1);
         using Item = std::pair<double, int>;
         std::priority_queue<Item, std::vector<Item>, std::greater<Item>> queue;
         for (int n : tree) {
-            distance[n] = 0;
-            queue.push({0.0, n});
+            reached[n] = 0;
+            queue.push({estimate(n), n});
         }
+        int next_nodes[5];
         while (!queue.empty()) {
-            auto [d, n] = queue.top();
+            auto [f, n] = queue.top();
             queue.pop();
-            if (d > distance[n]) continue;
+            if (f > reached[n] + estimate(n) + 1e-6) continue;
             if (targets.count(n)) {
                 for (int m = n; previous[m] >= 0; m = previous[m]) {
                     edges.insert(edge_id(m, previous[m]));
@@ -371,13 +392,15 @@ std::vector<Candidate> Router::one_candidate(const NetTask& task, std::mt19937& 
                 }
                 return targets.at(n);
             }
-            for (int m : neighbours(n)) {
+            int found = neighbours(n, next_nodes);
+            for (int k = 0; k < found; ++k) {
+                int m = next_nodes[k];
                 if (blocked[edge_id(n, m)]) continue;
-                double next = d + cost(n, m);
-                if (next < distance[m]) {
-                    distance[m] = next;
+                double g = reached[n] + cost(n, m);
+                if (g < reached[m]) {
+                    reached[m] = g;
                     previous[m] = n;
-                    queue.push({next, m});
+                    queue.push({g + estimate(m), m});
                 }
             }
         }
@@ -434,13 +457,7 @@ std::vector<Candidate> Router::one_candidate(const NetTask& task, std::mt19937& 
             for (int n : task.pin_strips[i].nodes) best = std::min(best, distance[n]);
             if (best >= 1e30) continue;
             // strips where the other nets' candidates lie come later
-            std::vector<NetRect> strip{{Layer::Metal1, task.pin_strips[i].rect}};
-            for (size_t other = 0; other < pool.size(); ++other) {
-                if (other == self || pool[other].empty()) continue;
-                int hits = 0;
-                for (const auto& candidate : pool[other]) hits += nets_conflict(r_, strip, candidate.route.shapes);
-                best += 4.0 * via_cost * hits / static_cast<double>(pool[other].size());
-            }
+            if (!strip_pressure.empty()) best += 4.0 * via_cost * strip_pressure[i];
             strips.push_back({best, i});
         }
         std::sort(strips.begin(), strips.end());
@@ -664,6 +681,23 @@ std::vector<double> Router::pressure_on(size_t task, const std::vector<std::vect
     return pressure;
 }
 
+// For each pin strip of a net, how many of the other nets' candidates it would conflict with, as a share.
+std::vector<double> Router::strip_pressure_on(size_t task, const std::vector<std::vector<Candidate>>& pool) const {
+    const auto& strips = tasks_[task].pin_strips;
+    std::vector<double> pressure(strips.size(), 0.0);
+    Coord reach = r_.metal1.wide_space;
+    for (size_t other = 0; other < pool.size(); ++other) {
+        if (other == task || pool[other].empty()) continue;
+        double share = 1.0 / static_cast<double>(pool[other].size());
+        for (const auto& candidate : pool[other])
+            for (size_t i = 0; i < strips.size(); ++i) {
+                if (rect_distance(strips[i].rect, candidate.box) >= reach) continue;
+                if (nets_conflict(r_, {{Layer::Metal1, strips[i].rect}}, candidate.route.shapes)) pressure[i] += share;
+            }
+    }
+    return pressure;
+}
+
 RoutingResult Router::run() {
     build_grid();
     build_fixed();
@@ -698,13 +732,16 @@ RoutingResult Router::run() {
         for (int round = 0; round * per_round < count; ++round) {
             for (size_t n = 0; n < tasks_.size(); ++n) {
                 if (pools[n].trees >= count) continue;
-                std::vector<double> pressure;
-                if (round > 0) pressure = pressure_on(n, all);
+                std::vector<double> pressure, strip_pressure;
+                if (round > 0) {
+                    pressure = pressure_on(n, all);
+                    strip_pressure = strip_pressure_on(n, all);
+                }
                 NetPool& pool = pools[n];
                 int made = 0;
                 for (int attempt = 0; attempt < 4 * per_round && made < per_round; ++attempt) {
                     auto found = one_candidate(tasks_[n], pool.rng, pool.index++, pool.used, blocked.at(tasks_[n].net),
-                                               pressure, all, n);
+                                               pressure, strip_pressure);
                     if (found.empty()) continue;
                     for (int id : found.front().edges) pool.used[id] += 1;
                     for (auto& candidate : found) {

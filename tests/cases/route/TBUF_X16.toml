@@ -6,5 +6,8 @@ height = 1
 function = "Y = EN ? A : Z"
 pins = ["A", "EN", "Y", "VDD", "VSS"]
 
+# The rows come from the greedy placer; one width only, so that the case stays within a few seconds.
 [solver]
 seed = 1
+placements = 1
+widths = 1

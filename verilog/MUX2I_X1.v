@@ -1,0 +1,11 @@
+// MUX2I_X1.v: written by ixsel from the MUX2I family
+`timescale 1ns/1ps
+
+module MUX2I_X1 (D0, D1, S, Y);
+  input D0;
+  input D1;
+  input S;
+  output Y;
+
+  assign Y = ~(S ? D1 : D0);
+endmodule

@@ -18,7 +18,7 @@ make check
 ```
 
 `make` builds the library from source: a venv with z3-solver, the program, every cell and the width
-report. `make check` builds what is missing, runs the unit tests and `signoff run signoff/ixsel.toml`,
+report, all under build/. `make check` builds what is missing, runs the unit tests and `signoff run signoff/ixsel.toml`,
 prints the pending list, and fails when a test or the sign-off fails. .ci/run installs the Debian
 packages that the build uses and then runs `make check`.
 
@@ -28,10 +28,10 @@ that everything that failed stands on the pending list.
 
 | command | does |
 | --- | --- |
-| `make` | builds the venv, the program, every cell in CELLS (several at once, one worker a core) and reports/cells.md |
+| `make` | builds the venv, the program, every cell in CELLS (several at once, one worker a core) and build/reports/cells.md |
 | `make cell CELL=NAME` | regenerates the views of one cell |
-| `make views` | copies the built CDL, LEF and Verilog over the committed cdl/, lef/ and verilog/ |
-| `make report` | writes reports/cells.md from the built LEFs and the kit's LEF |
+| `make views` | copies the built CDL, LEF, Verilog and cells.md over the committed cdl/, lef/, verilog/ and reports/ |
+| `make report` | writes build/reports/cells.md from the built LEFs and the kit's LEF |
 | `make check` | runs ctest and `signoff run signoff/ixsel.toml`, then prints signoff/pending |
 
 One cell is built with `build/ixsel build --spec cells/CELL.toml --out build`, which writes its views
@@ -50,7 +50,7 @@ under build/cdl, build/gds, build/lef, build/verilog, build/geometry and build/r
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | scripts/ | report scripts |
 | tests/ | unit tests, with tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere and tests/faults/ for planted faults |
-| doc/ | the design review table and other notes |
+| doc/ | the cell template, the design review table, the block and the benches |
 | reports/ | short generated reports |
 
 Everything that the build makes goes under build/, which is not committed. signoff/ixsel.limits.toml
