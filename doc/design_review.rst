@@ -291,6 +291,9 @@ clock's rising edge to Y falling, and the rise delay from the clock's falling ed
      - 48.2
 
 Enabled legs shorten both delays by the same amount, so the duty cycle stays within 0.01 points.
+The duty cycle agrees with a value worked out from the same run's delays. With no legs, Y is high from
+the clock's falling edge plus the rise delay to the next rising edge plus the fall delay, that is
+440 − 50.1 + 43.8 = 433.7 ps of the 800 ps period, or 54.21%, against 54.22% measured.
 
 In trim_direction.sp the legs' A inputs are tied low (up) or high (down). The levels are the
 highest and lowest values of Y in one period. Values beyond the rails are the clock edges coupled

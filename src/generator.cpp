@@ -46,7 +46,8 @@ nlohmann::json placement_json(const Placement& placement, const Netlist& netlist
             devices.push_back({{"device", netlist.devices[item.device].name}, {"start", item.start}, {"flipped", item.flipped}});
         rows[name] = devices;
     }
-    return {{"sites", placement.sites}, {"width_nm", placement.width}, {"span", placement.span}, {"rows", rows}};
+    return {{"sites", placement.sites}, {"width_nm", placement.width}, {"span", placement.span},
+            {"spacers", placement.spacers}, {"rows", rows}};
 }
 
 }  // namespace

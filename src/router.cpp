@@ -82,6 +82,7 @@ private:
     Grid grid_;
     std::map<std::string, std::vector<NetRect>> fixed_;   // always drawn, by net; "#outside" keeps routes in the cell
     std::vector<NetTask> tasks_;
+    std::vector<std::vector<NetRect>> edge_cache_;  // edge_shapes by edge id
 
     void build_grid();
     void build_fixed();
@@ -89,7 +90,6 @@ private:
     std::vector<NetRect> others(const std::string& net) const;
     bool edge_blocked(const std::vector<NetRect>& obstacles, int a, int b) const;
     std::vector<NetRect> edge_shapes(int a, int b) const;
-    std::vector<std::vector<NetRect>> edge_cache_;  // edge_shapes by edge id
     std::vector<Candidate> one_candidate(const NetTask& task, std::mt19937& rng, int index,
                                          const std::map<int, int>& used, const std::vector<char>& blocked,
                                          const std::vector<double>& pressure,
@@ -107,7 +107,8 @@ private:
 };
 
 void Router::build_grid() {
-    // Lines in order of priority; a later line that comes closer than half a wire pitch to a kept one is dropped.
+    // Lines come in order of priority. A later line that comes closer than half a wire pitch to a kept one is
+    // dropped, because wires on both would only make notches.
     Coord close = rules_.pitches.metal1_wire_pitch / 2;
     auto keep = [&](std::vector<Coord>& kept, const std::vector<Coord>& candidates) {
         for (Coord value : candidates) {

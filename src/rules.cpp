@@ -4,6 +4,7 @@
 #include <fstream>
 #include <regex>
 #include <sstream>
+#include <vector>
 
 #include <nlohmann/json.hpp>
 
@@ -21,31 +22,36 @@ std::string read_file(const std::filesystem::path& path) {
 
 Coord to_nm(double microns) { return static_cast<Coord>(std::llround(microns * 1000.0)); }
 
-// SITE name ... SIZE w BY h ; END name
-void read_site(RuleTable& rules, const std::filesystem::path& path, const std::string& name) {
+// the body of a LEF block such as SITE name ... END name
+std::string lef_block(const std::filesystem::path& path, const std::string& kind, const std::string& name) {
     std::string text = read_file(path);
-    std::regex site_re("SITE\\s+" + name + "\\b([\\s\\S]*?)END\\s+" + name);
+    std::regex block_re(kind + "\\s+" + name + "\\s*\\n([\\s\\S]*?)END\\s+" + name);
     std::smatch match;
-    if (!std::regex_search(text, match, site_re)) throw InputError(path.string() + ": no SITE " + name);
-    std::regex size_re("SIZE\\s+([0-9.]+)\\s+BY\\s+([0-9.]+)");
-    std::smatch size;
-    std::string body = match[1].str();
-    if (!std::regex_search(body, size, size_re)) throw InputError(path.string() + ": SITE " + name + " has no SIZE");
+    if (!std::regex_search(text, match, block_re)) throw InputError(path.string() + ": no " + kind + " " + name);
+    return match[1].str();
+}
+
+// the numbers after KEY in a LEF block, as PATTERN captures them
+std::vector<double> lef_numbers(const std::filesystem::path& path, const std::string& kind, const std::string& name,
+                                const std::string& key, const std::string& pattern) {
+    std::string body = lef_block(path, kind, name);
+    std::smatch match;
+    if (!std::regex_search(body, match, std::regex(key + pattern)))
+        throw InputError(path.string() + ": " + kind + " " + name + " has no " + key);
+    std::vector<double> numbers;
+    for (size_t i = 1; i < match.size(); ++i) numbers.push_back(std::stod(match[i].str()));
+    return numbers;
+}
+
+void read_site(RuleTable& rules, const std::filesystem::path& path, const std::string& name) {
+    auto size = lef_numbers(path, "SITE", name, "SIZE", "\\s+([0-9.]+)\\s+BY\\s+([0-9.]+)");
     rules.site_name = name;
-    rules.site_width = to_nm(std::stod(size[1].str()));
-    rules.site_height = to_nm(std::stod(size[2].str()));
+    rules.site_width = to_nm(size[0]);
+    rules.site_height = to_nm(size[1]);
 }
 
 Coord read_layer_pitch(const std::filesystem::path& path, const std::string& layer) {
-    std::string text = read_file(path);
-    std::regex layer_re("LAYER\\s+" + layer + "\\s*\\n([\\s\\S]*?)END\\s+" + layer);
-    std::smatch match;
-    if (!std::regex_search(text, match, layer_re)) throw InputError(path.string() + ": no LAYER " + layer);
-    std::regex pitch_re("PITCH\\s+([0-9.]+)\\s*;");
-    std::smatch pitch;
-    std::string body = match[1].str();
-    if (!std::regex_search(body, pitch, pitch_re)) throw InputError(path.string() + ": LAYER " + layer + " has no PITCH");
-    return to_nm(std::stod(pitch[1].str()));
+    return to_nm(lef_numbers(path, "LAYER", layer, "PITCH", "\\s+([0-9.]+)\\s*;")[0]);
 }
 
 }  // namespace

@@ -29,34 +29,29 @@ def build(placer):
 
 
 class RouteTbuf(unittest.TestCase):
+    def judge(self, run, built, key, step, limit):
+        """Passes a success with no pending row, or a failure at STEP within LIMIT that KEY lists."""
+        listed = key in pending_keys()
+        if f"TBUF_X16: {step}:" not in run.stderr:
+            self.assertNotIn("z3 stopped", run.stderr)
+            self.assertFalse(listed, f"TBUF_X16 gets past {step} now: remove the row {key} from signoff/pending")
+            return
+        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
+        self.assertIn(limit, run.stderr)
+        self.assertFalse(built, "a failed run left a layout")
+        self.assertTrue(listed, f"TBUF_X16 fails at {step} and signoff/pending has no row {key}:\n{run.stderr}")
+        print(f"listed miss {key}: {run.stderr.strip()}", file=sys.stderr)
+
     def test_routes_within_count_limits(self):
         # The greedy placer gives the rows, so that the case times routing alone.
         run, built = build("greedy")
-        listed = MISS in pending_keys()
+        self.judge(run, built, MISS, "routing", "max_candidates_per_net")
         if run.returncode == 0:
             self.assertTrue(built, run.stdout + run.stderr)
-            self.assertFalse(listed, f"TBUF_X16 routes now: remove the row {MISS} from signoff/pending")
-            return
-        # a listed miss: the run stops at routing within its limits, not in a crash
-        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
-        self.assertIn("TBUF_X16: routing:", run.stderr)
-        self.assertFalse(built, "a failed run left a layout")
-        self.assertTrue(listed, f"TBUF_X16 does not route and signoff/pending has no row {MISS}:\n{run.stderr}")
-        print(f"listed miss {MISS}: {run.stderr.strip()}", file=sys.stderr)
 
     def test_z3_placement_within_count_limit(self):
         run, built = build("z3")
-        listed = PLACEMENT_MISS in pending_keys()
-        placed = "TBUF_X16: placement:" not in run.stderr
-        if placed:
-            self.assertNotIn("z3 stopped", run.stderr)
-            self.assertFalse(listed, f"z3 places TBUF_X16 now: remove the row {PLACEMENT_MISS} from signoff/pending")
-            return
-        self.assertEqual(run.returncode, 1, run.stdout + run.stderr)
-        self.assertIn("placement_rlimit", run.stderr)
-        self.assertFalse(built, "a failed run left a layout")
-        self.assertTrue(listed, f"z3 does not place TBUF_X16 and signoff/pending has no row {PLACEMENT_MISS}:\n{run.stderr}")
-        print(f"listed miss {PLACEMENT_MISS}: {run.stderr.strip()}", file=sys.stderr)
+        self.judge(run, built, PLACEMENT_MISS, "placement", "placement_rlimit")
 
 
 if __name__ == "__main__":

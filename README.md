@@ -67,9 +67,12 @@ release of the library needs an empty list.
 
 ## Build times
 
-The wall times below are measured at the end of this change.
+The wall times below were measured on 2026-12-20 on fresh clones of commit 8144eaf with an empty
+HOME, running `make` and then `make check`, once with all eight cores of this machine and once under
+`taskset -c 0,1`, where `nproc` gives two workers. `make` includes the venv with z3-solver from PyPI;
+`make check` runs the unit tests and `signoff run` (SIGNOFF OPEN both times).
 
 | run | `make` | `make check` |
 | --- | --- | --- |
-| all cores of the machine | | |
-| two cores (`taskset -c 0,1`) | | |
+| all eight cores | 59 s | 43 s |
+| two cores (`taskset -c 0,1`) | 135 s | 76 s |
