@@ -8,6 +8,8 @@ import shlex
 import sys
 import tomllib
 
+from lef_text import LefError, lef_tokens
+
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 SITE_WIDTH_NM = 480
@@ -19,20 +21,8 @@ KIT_CELLS = {
 }
 
 
-class ReportError(Exception):
+class ReportError(LefError):
     pass
-
-
-def lef_tokens(path):
-    try:
-        with open(path, encoding="utf-8") as lef:
-            text = lef.read()
-    except OSError as error:
-        raise ReportError(f"{path}: cannot read the LEF ({error.strerror})") from None
-    tokens = []
-    for line in text.splitlines():
-        tokens.extend(line.split("#", 1)[0].split())
-    return tokens
 
 
 def to_nm(value, path, macro):
@@ -166,7 +156,7 @@ def main(argv):
         cells = args.cells or library_cells(args.config)
         command = " ".join(["python3", "scripts/cells_report.py"] + [shlex.quote(arg) for arg in argv[1:]])
         text = report(args.lef_dir, cells, kit_lef, command)
-    except ReportError as error:
+    except LefError as error:
         print(f"cells_report: {error}", file=sys.stderr)
         return 1
 

@@ -86,8 +86,6 @@ class Scratch(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-
-class BadInput(Scratch):
     def kit_copy(self):
         root = self.path / "pdk"
         for relative in KIT_FILES:
@@ -96,6 +94,18 @@ class BadInput(Scratch):
             shutil.copyfile(pdk_root() / KIT / relative, target)
         return root
 
+    def kit_copy_without_rule(self, key):
+        """A kit copy whose rule file lacks the line of KEY."""
+        root = self.kit_copy()
+        rule_file = root / KIT / RULE_FILE
+        lines = rule_file.read_text().splitlines(keepends=True)
+        kept = [line for line in lines if f'"{key}":' not in line]
+        self.assertEqual(len(lines) - len(kept), 1, f"the kit's rule file should hold {key} on one line")
+        rule_file.write_text("".join(kept))
+        return root
+
+
+class BadInput(Scratch):
     def assert_refused(self, result, out, *names):
         self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
         self.assertTrue(result.stderr.startswith("ixsel: error: "), result.stderr)
@@ -103,23 +113,22 @@ class BadInput(Scratch):
             self.assertIn(name, result.stderr)
         self.assertEqual(files_under(out), [], f"a refused build wrote files: {result.stderr}")
 
-    def test_unknown_family(self):
+    def assert_spec_refused(self, case, *names):
+        """Builds the spec tests/cases/specs/CASE and expects a refusal that names the spec and NAMES."""
         out = self.path / "out"
-        self.assert_refused(build(SPEC_CASES / "unknown_family.toml", out), out, "unknown_family.toml",
-                            "unknown family ADDER")
+        self.assert_refused(build(SPEC_CASES / case, out), out, case, *names)
+
+    def test_unknown_family(self):
+        self.assert_spec_refused("unknown_family.toml", "unknown family ADDER")
 
     def test_drive_0(self):
-        out = self.path / "out"
-        self.assert_refused(build(SPEC_CASES / "drive_0.toml", out), out, "drive_0.toml", "drive", "not 0")
+        self.assert_spec_refused("drive_0.toml", "drive", "not 0")
 
     def test_height_3(self):
-        out = self.path / "out"
-        self.assert_refused(build(SPEC_CASES / "height_3.toml", out), out, "height_3.toml", "height", "not 3")
+        self.assert_spec_refused("height_3.toml", "height", "not 3")
 
     def test_missing_function(self):
-        out = self.path / "out"
-        self.assert_refused(build(SPEC_CASES / "missing_function.toml", out), out, "missing_function.toml",
-                            "missing key function")
+        self.assert_spec_refused("missing_function.toml", "missing key function")
 
     def test_kit_copy_builds(self):
         out = self.path / "out"
@@ -137,12 +146,7 @@ class BadInput(Scratch):
                             "sg13g2_tech_default.json")
 
     def test_missing_rule_key(self):
-        root = self.kit_copy()
-        rule_file = root / KIT / RULE_FILE
-        lines = rule_file.read_text().splitlines(keepends=True)
-        kept = [line for line in lines if '"Gat_b":' not in line]
-        self.assertEqual(len(lines) - len(kept), 1, "the kit's rule file should hold Gat_b on one line")
-        rule_file.write_text("".join(kept))
+        root = self.kit_copy_without_rule("Gat_b")
         out = self.path / "out"
         self.assert_refused(build(SOURCE / "cells" / "TINV_X1.toml", out, "--pdk-root", root), out,
                             "Gat_b", "sg13g2_tech_default.json")
@@ -213,14 +217,14 @@ class CountLimits(Scratch):
         self.assert_limit_exact("routing_rlimit")
 
 
-class ReleaseCells(unittest.TestCase):
-    """MUX2I_X1 and TINV_X1, each built once for the width and GDS tests."""
+class CellBuild(unittest.TestCase):
+    """Builds every cell in CELLS once, into a temporary folder, for the tests of a subclass."""
 
-    CELLS = ("MUX2I_X1", "TINV_X1")
+    CELLS = ()
 
     @classmethod
     def setUpClass(cls):
-        cls.class_folder = tempfile.TemporaryDirectory(prefix="ixsel_cli_cells_")
+        cls.class_folder = tempfile.TemporaryDirectory(prefix="ixsel_cells_")
         cls.out = pathlib.Path(cls.class_folder.name) / "build"
         cls.results = {cell: build(SOURCE / "cells" / f"{cell}.toml", cls.out) for cell in cls.CELLS}
 
@@ -231,6 +235,12 @@ class ReleaseCells(unittest.TestCase):
     def built(self, cell):
         result = self.results[cell]
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+
+class ReleaseCells(CellBuild):
+    """MUX2I_X1 and TINV_X1, each built once for the width and GDS tests."""
+
+    CELLS = ("MUX2I_X1", "TINV_X1")
 
     def assert_width_not_above_greedy(self, cell):
         self.built(cell)

@@ -35,6 +35,19 @@ NetRect metal1(const Rect& r) { return {Layer::Metal1, r}; }
 NetRect metal2(const Rect& r) { return {Layer::Metal2, r}; }
 NetRect via1(const Rect& r) { return {Layer::Via1, r}; }
 
+NetRect moved_right(NetRect shape, Coord dx) {
+    shape.rect.x0 += dx;
+    shape.rect.x1 += dx;
+    return shape;
+}
+
+// a copy of SHAPE to its right conflicts at SPACE - 1 nm and not at SPACE
+void expect_space(const RoutingRules& rules, const NetRect& shape, Coord space) {
+    Coord step = shape.rect.width() + space;
+    EXPECT_TRUE(conflict(rules, shape, moved_right(shape, step - 1))) << space - 1 << " nm";
+    EXPECT_FALSE(conflict(rules, shape, moved_right(shape, step))) << space << " nm";
+}
+
 }  // namespace
 
 TEST(Conflicts, RuleTable) {
@@ -52,24 +65,15 @@ TEST(Conflicts, RuleTable) {
 }
 
 TEST(Conflicts, Metal1Space) {
-    RoutingRules rules = kit_routing_rules();
-    NetRect wire = metal1({0, 0, 160, 1000});
-    EXPECT_TRUE(conflict(rules, wire, metal1({339, 0, 499, 1000})));   // 179 nm
-    EXPECT_FALSE(conflict(rules, wire, metal1({340, 0, 500, 1000})));  // 180 nm
+    expect_space(kit_routing_rules(), metal1({0, 0, 160, 1000}), 180);  // M1.b
 }
 
 TEST(Conflicts, Metal2Space) {
-    RoutingRules rules = kit_routing_rules();
-    NetRect wire = metal2({0, 0, 200, 1000});
-    EXPECT_TRUE(conflict(rules, wire, metal2({409, 0, 609, 1000})));   // 209 nm
-    EXPECT_FALSE(conflict(rules, wire, metal2({410, 0, 610, 1000})));  // 210 nm
+    expect_space(kit_routing_rules(), metal2({0, 0, 200, 1000}), 210);  // Mn.b
 }
 
 TEST(Conflicts, Via1Space) {
-    RoutingRules rules = kit_routing_rules();
-    NetRect via = via1({0, 0, 190, 190});
-    EXPECT_TRUE(conflict(rules, via, via1({409, 0, 599, 190})));   // 219 nm
-    EXPECT_FALSE(conflict(rules, via, via1({410, 0, 600, 190})));  // 220 nm
+    expect_space(kit_routing_rules(), via1({0, 0, 190, 190}), 220);  // V1.b
 }
 
 TEST(Conflicts, LayersApart) {

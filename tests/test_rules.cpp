@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <initializer_list>
 #include <iterator>
 #include <sstream>
 #include <string>
@@ -89,6 +90,19 @@ std::string load_error(const std::string& kit_name, const fs::path& root) {
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
+// removes the lines of FILE that contain PATTERN and returns their count
+int remove_lines(const fs::path& file, const std::string& pattern) {
+    int removed = 0;
+    write_text(file, without_lines(read_text(file), pattern, removed));
+    return removed;
+}
+
+// load_rules must fail with a message that names every one of PARTS
+void expect_load_error(const std::string& kit_name, const fs::path& root, std::initializer_list<const char*> parts) {
+    std::string message = load_error(kit_name, root);
+    for (const char* part : parts) EXPECT_TRUE(contains(message, part)) << part << " is not named in: " << message;
+}
+
 }  // namespace
 
 TEST(Rules, RuleValuesOfTheKit) {
@@ -152,43 +166,32 @@ TEST(Rules, GarbledRuleFile) {
     ASSERT_GT(text.size(), 100u);
     write_text(rule_file, text.substr(0, text.size() / 2));
 
-    std::string message = load_error(kit, copy.root());
-    EXPECT_TRUE(contains(message, "sg13g2_tech_default.json")) << message;
+    expect_load_error(kit, copy.root(), {"sg13g2_tech_default.json"});
 }
 
 TEST(Rules, MissingRuleKey) {
     KitCopy copy("no_gat_b");
-    fs::path rule_file = copy.file(kit_files::rule_values);
-    int removed = 0;
-    write_text(rule_file, without_lines(read_text(rule_file), "\"Gat_b\":", removed));
-    ASSERT_EQ(removed, 1) << "the kit's rule file should hold Gat_b on one line";
+    ASSERT_EQ(remove_lines(copy.file(kit_files::rule_values), "\"Gat_b\":"), 1)
+        << "the kit's rule file should hold Gat_b on one line";
 
-    std::string message = load_error(kit, copy.root());
-    EXPECT_TRUE(contains(message, "Gat_b")) << message;
-    EXPECT_TRUE(contains(message, "sg13g2_tech_default.json")) << message;
+    expect_load_error(kit, copy.root(), {"Gat_b", "sg13g2_tech_default.json"});
 }
 
 TEST(Rules, MissingRuleFile) {
     KitCopy copy("no_rule_file");
     fs::remove(copy.file(kit_files::rule_values));
 
-    std::string message = load_error(kit, copy.root());
-    EXPECT_TRUE(contains(message, "sg13g2_tech_default.json")) << message;
+    expect_load_error(kit, copy.root(), {"sg13g2_tech_default.json"});
 }
 
 TEST(Rules, MissingLayer) {
     KitCopy copy("no_metal2");
-    fs::path layer_file = copy.file(kit_files::layer_properties);
-    int removed = 0;
-    write_text(layer_file, without_lines(read_text(layer_file), "<name>Metal2.drawing</name>", removed));
-    ASSERT_EQ(removed, 1) << "the kit's layer file should name Metal2.drawing once";
+    ASSERT_EQ(remove_lines(copy.file(kit_files::layer_properties), "<name>Metal2.drawing</name>"), 1)
+        << "the kit's layer file should name Metal2.drawing once";
 
-    std::string message = load_error(kit, copy.root());
-    EXPECT_TRUE(contains(message, "Metal2.drawing")) << message;
-    EXPECT_TRUE(contains(message, "sg13g2.lyp")) << message;
+    expect_load_error(kit, copy.root(), {"Metal2.drawing", "sg13g2.lyp"});
 }
 
 TEST(Rules, UnknownKit) {
-    std::string message = load_error("nokit", pdk_root());
-    EXPECT_TRUE(contains(message, "nokit")) << message;
+    expect_load_error("nokit", pdk_root(), {"nokit"});
 }

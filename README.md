@@ -36,6 +36,9 @@ that everything that failed stands on the pending list.
 
 One cell is built with `build/ixsel build --spec cells/CELL.toml --out build`, which writes its views
 under build/cdl, build/gds, build/lef, build/verilog, build/geometry and build/reports.
+`python3 scripts/pin_access.py build/lef/CELL.lef build/gds/CELL.gds` checks that every signal pin
+takes a Via1 at two or more crossings of the routing grid and that all Metal2 is under OBS. Reading the
+GDS needs the Python with the klayout module (`$PYTHON_EXE`). The unit tests run it on both cells.
 
 ## Repository
 
