@@ -1,10 +1,10 @@
 #include "conflicts.hpp"
 
 #include <algorithm>
-#include <stdexcept>
 #include <functional>
 #include <map>
 #include <numeric>
+#include <stdexcept>
 
 namespace ixsel {
 
@@ -51,15 +51,17 @@ Coord required_space(const RoutingRules& rules, Layer layer, const Rect& a, cons
     return lr.space;
 }
 
+bool shapes_conflict(const RoutingRules& rules, const NetRect& a, const NetRect& b) {
+    return a.layer == b.layer && rect_distance(a.rect, b.rect) < required_space(rules, a.layer, a.rect, b.rect);
+}
+
 bool nets_conflict(const RoutingRules& rules, const std::vector<NetRect>& a, const std::vector<NetRect>& b) {
     for (const auto* shapes : {&a, &b})
         for (const auto& s : *shapes)
             if (!s.rect.valid()) throw std::invalid_argument("empty rectangle " + describe(s.rect) + " in a conflict check");
     for (const auto& p : a)
-        for (const auto& q : b) {
-            if (p.layer != q.layer) continue;
-            if (rect_distance(p.rect, q.rect) < required_space(rules, p.layer, p.rect, q.rect)) return true;
-        }
+        for (const auto& q : b)
+            if (shapes_conflict(rules, p, q)) return true;
     return false;
 }
 
@@ -93,7 +95,6 @@ bool covered(const Rect& area, const std::vector<Rect>& rects) {
     }
     return true;
 }
-
 
 // The open region between two rectangles that do not touch.
 Rect gap_between(const Rect& a, const Rect& b) {

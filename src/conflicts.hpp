@@ -40,6 +40,9 @@ RoutingRules routing_rules(const RuleTable& rules);
 // The space that two shapes on LAYER need between them.
 Coord required_space(const RoutingRules& rules, Layer layer, const Rect& a, const Rect& b);
 
+// Whether two shapes of different nets on one layer are too close (or touch).
+bool shapes_conflict(const RoutingRules& rules, const NetRect& a, const NetRect& b);
+
 // Whether shapes of two different nets are too close (or touch).
 bool nets_conflict(const RoutingRules& rules, const std::vector<NetRect>& a, const std::vector<NetRect>& b);
 

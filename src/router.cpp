@@ -88,7 +88,6 @@ private:
     void build_fixed();
     void build_tasks();
     std::vector<NetRect> others(const std::string& net) const;
-    bool edge_blocked(const std::vector<NetRect>& obstacles, int a, int b) const;
     std::vector<NetRect> edge_shapes(int a, int b) const;
     std::vector<Candidate> one_candidate(const NetTask& task, std::mt19937& rng, int index,
                                          const std::map<int, int>& used, const std::vector<char>& blocked,
@@ -280,10 +279,6 @@ std::vector<NetRect> Router::edge_shapes(int a, int b) const {
     return {{kit_layer, {std::min(xa, xb) - half, std::min(ya, yb) - half, std::max(xa, xb) + half, std::max(ya, yb) + half}}};
 }
 
-bool Router::edge_blocked(const std::vector<NetRect>& obstacles, int a, int b) const {
-    return nets_conflict(r_, edge_shapes(a, b), obstacles);
-}
-
 long long Router::edge_cost(int a, int b) const {
     if (grid_.layer_of(a) != grid_.layer_of(b)) return via_cost;
     Coord length = std::abs(grid_.xs[grid_.ix_of(a)] - grid_.xs[grid_.ix_of(b)]) +
@@ -317,10 +312,9 @@ int Router::edge_id(int a, int b) const {
 
 std::vector<char> Router::blocked_edges(const std::string& net) const {
     std::vector<NetRect> obstacles = others(net);
-    std::vector<char> blocked(static_cast<size_t>(grid_.count()) * 3, 0);
-    for (int n = 0; n < grid_.count(); ++n)
-        for (int m : neighbours(n))
-            if (n < m && edge_blocked(obstacles, n, m)) blocked[edge_id(n, m)] = 1;
+    std::vector<char> blocked(edge_cache_.size(), 0);
+    for (size_t id = 0; id < edge_cache_.size(); ++id)
+        if (!edge_cache_[id].empty() && nets_conflict(r_, edge_cache_[id], obstacles)) blocked[id] = 1;
     return blocked;
 }
 
@@ -635,7 +629,7 @@ std::optional<Candidate> Router::shapes_of(const NetTask& task, const std::set<i
     return candidate;
 }
 
-// For each edge, how many of the other nets' candidates it would conflict with, as a share of each net's pool.
+// The box around a candidate, and the grid edges whose wire or via would conflict with it.
 void Router::index_candidate(Candidate& candidate) const {
     const auto& shapes = candidate.route.shapes;
     candidate.box = shapes.front().rect;
@@ -659,8 +653,7 @@ void Router::index_candidate(Candidate& candidate) const {
                         int id = edge_id(n, m);
                         if (pressed.count(id)) continue;
                         for (const auto& edge : edge_cache_[id])
-                            if (edge.layer == shape.layer &&
-                                rect_distance(edge.rect, shape.rect) < required_space(r_, edge.layer, edge.rect, shape.rect)) {
+                            if (shapes_conflict(r_, edge, shape)) {
                                 pressed.insert(id);
                                 break;
                             }
