@@ -1,0 +1,94 @@
+Characterisation
+================
+
+``ixsel char`` writes the Liberty views build/lib/ixsel_tt.lib and build/lib/ixsel_ss.lib from our
+own ngspice runs. It simulates the netlist with parasitics that ``signoff extract
+signoff/ixsel.toml CELL`` writes to build/extracted/CELL.spice, so that the tables describe the very
+netlist that signoff simulates again. The Verilog specify delays are then taken from the tt tables.
+
+Corners and set-up
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+   * - tt
+     - mos_tt of the kit's cornerMOSlv.lib
+     - 1.20 V
+     - 25 °C
+   * - ss
+     - mos_ss of the kit's cornerMOSlv.lib
+     - 1.08 V
+     - 125 °C
+
+Every run folder holds a .spiceinit that loads the kit's compiled PSP models and sets
+``num_threads=1``. ngspice runs in batch mode, one run a worker, and each worker has its own folder
+under build/char/. The worker count is the count of cores that ``nproc`` gives.
+
+Tables use the kit's index grids. Input slew is 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and
+2.5074 ns. Load is 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF for an X1 cell, and n times
+each of these for an Xn cell.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - Input edge
+     - A straight ramp from rail to rail, whose 20% to 80% time is the table's slew, so the whole
+       ramp lasts the slew divided by 0.6.
+   * - Delay
+     - From the input at 50% of VDD to the output at 50% of VDD.
+   * - Slew
+     - The output's time from 20% to 80% of VDD (rising) or from 80% to 20% (falling).
+   * - Load
+     - An ideal capacitor from Y to ground.
+   * - Enable arc
+     - Y starts at the other rail with the driver off, EN rises, and delay and slew are taken as for
+       a combinational arc.
+   * - Disable arc
+     - Y is held by an ideal source at 10% of VDD from the rail that the driver holds. The delay runs
+       from EN at 50% to the time when the current into that source has fallen to 10% of its value
+       before the edge, and the transition is the time that the current takes to fall from 90% to
+       10% of it. Both are independent of the load, so each row of the table holds one value.
+   * - Pin capacitance
+     - The charge that a 50 ps ramp on the pin draws from its source, over the swing, with Y loaded
+       by 1 fF. It is taken for both edges in every state of the other inputs. ``rise_capacitance``
+       and ``fall_capacitance`` are the means of each edge, ``capacitance`` the mean of both, and the
+       ranges give the least and greatest.
+   * - Three-state output capacitance
+     - The same charge over swing with EN low and the 50 ps ramp on Y, in both states of A.
+   * - Leakage
+     - A DC operating point in every state of the inputs, as the sum of the power that every source
+       delivers. A disabled output is held at 0 V. ``cell_leakage_power`` is the mean of the states.
+   * - Internal energy
+     - The energy that the VDD source delivers during one transient of an arc, less the leakage
+       energy of the starting state up to the input's 50% time and of the final state after it, and
+       less C·VDD² of the load when Y rises. It is given as ``rise_power`` and ``fall_power`` of Y,
+       by the edge of Y, for the same pin and ``when`` as the timing arc, in pJ.
+
+The .spiceinit, the decks and the ngspice output of every run stay in the run folders under
+build/char/ and are not committed.
+
+Side states
+-----------
+
+An input controls Y under one or more conditions of the other inputs. MUX2I_X1 has ``when`` "!S" for
+D0, "S" for D1, and "!D0&D1" and "D0&!D1" for S. Every state of the other inputs that a ``when``
+allows is a side state, so D0 to Y has the two side states D1 low and D1 high. signoff asks that a
+table hold the slowest side state that its ``when`` allows. The characteriser therefore times every
+side state at five grid points first, the middle of the table and its four corners, both edges of
+all side states of one ``when`` in one ngspice run. A side state that is the slowest at any of these
+points is swept over the whole table, and each table point keeps the slowest swept state, with the
+slew and energy of that state. A ``when`` with one side state is swept at once.
+
+Three-state outputs get ``three_state`` on Y with an enable arc and a disable arc from EN and no
+``when``, because the state of A only sets the edge of Y.
