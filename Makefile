@@ -32,11 +32,14 @@ Z3_ROOT = $$(ls -d $(CURDIR)/$(VENV)/lib/python3*/site-packages/z3 | head -n 1)
 
 cell_report = $(BUILD)/reports/$(1).json
 CELL_DONE := $(foreach cell,$(CELLS),$(call cell_report,$(cell)))
+EXTRACTED := $(BUILD)/extracted
+CELL_NETLISTS := $(foreach cell,$(CELLS),$(EXTRACTED)/$(cell).spice)
+LIBERTY := $(BUILD)/lib/ixsel_tt.lib $(BUILD)/lib/ixsel_ss.lib
 
-.PHONY: all venv program cells cell-views cell views report routability check clean FORCE
+.PHONY: all venv program cells cell-views cell extract liberty liberty-views views report routability check clean FORCE
 .DELETE_ON_ERROR:
 
-all: cells report
+all: cells liberty report
 
 # python venv with z3-solver
 venv: $(VENV_DONE)
@@ -79,11 +82,29 @@ cell: $(IXSEL)
 	@test -f cells/$(CELL).toml || { echo "no spec cells/$(CELL).toml" >&2; exit 1; }
 	$(IXSEL) build --spec cells/$(CELL).toml --out $(BUILD) --kit $(KIT) --pdk-root $(PDK_ROOT) --placer $(PLACER)
 
+# netlists with parasitics, as signoff extracts them
+extract: cells
+	$(MAKE) --no-print-directory PROGRAM_BUILT=1 $(CELL_NETLISTS)
+
+$(EXTRACTED)/%.spice: $(call cell_report,%)
+	signoff extract $(SIGNOFF_CONFIG) $* --to $(EXTRACTED) --out $(BUILD)/extract/$* -j 1
+
+# Liberty at tt and ss, and the Verilog with specify delays, from ngspice runs on the extracted cells
+liberty: extract
+	$(MAKE) --no-print-directory PROGRAM_BUILT=1 liberty-views
+
+liberty-views: $(LIBERTY)
+
+$(LIBERTY) &: $(CELL_NETLISTS) $(foreach cell,$(CELLS),cells/$(cell).toml) $(IXSEL)
+	$(IXSEL) char $(foreach cell,$(CELLS),--spec cells/$(cell).toml) --extracted $(EXTRACTED) --lef $(BUILD)/lef \
+	  --out $(BUILD) --kit $(KIT) --pdk-root $(PDK_ROOT) --workers $(WORKERS)
+
 # committed views and reports from the built ones
-views: cells report
-	mkdir -p cdl lef verilog reports
+views: cells liberty report
+	mkdir -p cdl lef lib verilog reports
 	cp $(foreach cell,$(CELLS),$(BUILD)/cdl/$(cell).cdl) cdl/
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) $(wildcard $(BUILD)/lef/ixsel_sites.lef) lef/
+	cp $(LIBERTY) lib/
 	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 	cp $(BUILD)/reports/cells.md reports/
 

@@ -1,9 +1,11 @@
 // ixsel: generates selector and three-state cells for IHP SG13G2.
 #include <cstdlib>
 #include <iostream>
+#include <sched.h>
 
 #include <CLI/CLI.hpp>
 
+#include "char.hpp"
 #include "generator.hpp"
 
 int main(int argc, char** argv) {
@@ -20,6 +22,19 @@ int main(int argc, char** argv) {
     build->add_option("--pdk-root", root, "PDK root (default: $PDK_ROOT)");
     build->add_option("--placer", options.placer, "z3 or greedy")->capture_default_str();
 
+    ixsel::CharOptions char_options;
+    cpu_set_t allowed;
+    char_options.workers = sched_getaffinity(0, sizeof(allowed), &allowed) == 0 ? CPU_COUNT(&allowed) : 1;
+    auto* characterise = app.add_subcommand("char", "characterise extracted cells with ngspice: Liberty, Verilog specify, report");
+    characterise->add_option("--spec", char_options.specs, "cell specs (cells/CELL.toml)")->required();
+    characterise->add_option("--extracted", char_options.extracted, "folder of CELL.spice from signoff extract")->capture_default_str();
+    characterise->add_option("--lef", char_options.lef, "folder of the built CELL.lef")->capture_default_str();
+    characterise->add_option("--out", char_options.out, "output folder")->capture_default_str();
+    characterise->add_option("--kit", char_options.kit, "process kit under the PDK root")->capture_default_str();
+    characterise->add_option("--pdk-root", root, "PDK root (default: $PDK_ROOT)");
+    characterise->add_option("--workers", char_options.workers, "ngspice runs at once (default: the cores this process may use, as nproc counts them)");
+    characterise->add_option("--ngspice", char_options.ngspice, "ngspice program")->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     if (root.empty()) {
@@ -27,6 +42,20 @@ int main(int argc, char** argv) {
         return 1;
     }
     options.pdk_root = root;
+    char_options.pdk_root = root;
+    if (*characterise) {
+        try {
+            auto result = ixsel::characterise(char_options);
+            ixsel::write_char_views(result, char_options);
+            for (const auto& cost : result.costs)
+                std::cout << cost.cell << " " << cost.corner << ": " << cost.transients << " transients, " << cost.cpu_seconds
+                          << " CPU s\n";
+        } catch (const std::exception& error) {
+            std::cerr << "ixsel: error: " << error.what() << "\n";
+            return 1;
+        }
+        return 0;
+    }
     try {
         auto result = ixsel::build_cell(options);
         std::cout << result.spec.name << ": " << result.placement.sites << " sites (greedy "

@@ -1,6 +1,8 @@
 #include "verilog.hpp"
 
 #include <algorithm>
+#include <cmath>
+#include <iomanip>
 #include <sstream>
 #include <vector>
 
@@ -23,7 +25,18 @@ bool contains(const std::vector<std::string>& names, const std::string& name) {
 
 }  // namespace
 
-std::string write_verilog(const CellSpec& spec, const Netlist& netlist) {
+std::string verilog_condition(const std::string& liberty) {
+    std::string text;
+    for (char c : liberty) {
+        if (c == '&') text += " && ";
+        else if (c == '|') text += " || ";
+        else if (c == ' ') continue;
+        else text += c;
+    }
+    return text;
+}
+
+std::string write_verilog(const CellSpec& spec, const Netlist& netlist, const std::vector<SpecifyPath>& paths) {
     std::string function = family_function(spec.family);
     if (spec.name != netlist.cell) throw InputError("Verilog of " + spec.name + " with the netlist of " + netlist.cell);
 
@@ -47,6 +60,25 @@ std::string write_verilog(const CellSpec& spec, const Netlist& netlist) {
     }
 
     out << "\n" << function;
+
+    // module paths, rounded to 1 ps
+    if (!paths.empty()) {
+        out << "\n  specify\n";
+        for (const auto& path : paths) {
+            if (path.delays_ns.size() != 2 && path.delays_ns.size() != 6)
+                throw InputError(spec.name + ": a module path from " + path.pin + " needs 2 or 6 delays");
+            if (!contains(netlist.inputs, path.pin)) throw InputError(spec.name + ": no input " + path.pin + " for a module path");
+            out << "    ";
+            if (!path.condition.empty()) out << "if (" << verilog_condition(path.condition) << ") ";
+            out << "(" << path.pin << " => Y) = (";
+            for (size_t i = 0; i < path.delays_ns.size(); ++i) {
+                double ps = std::round(path.delays_ns[i] * 1000);
+                out << (i ? ", " : "") << std::fixed << std::setprecision(3) << ps / 1000;
+            }
+            out << ");\n";
+        }
+        out << "  endspecify\n";
+    }
     out << "endmodule\n";
     return out.str();
 }
