@@ -133,21 +133,21 @@ TEST(CharSettle, JustInsideAndJustPastTheShare) {
 // ngspice output
 
 TEST(CharMeasures, ReadsNamedValues) {
-    auto values = read_measures(source("tests/cases/char/measures_good.log"), {"t0_d", "t0_q", "l0_p"});
+    auto values = read_measures(source("tests/cases/char/measures_good.out"), {"t0_d", "t0_q", "l0_p"});
     EXPECT_DOUBLE_EQ(values.at("t0_d"), 1.2345e-10);
     EXPECT_DOUBLE_EQ(values.at("t0_q"), -4.32251e-15);
     EXPECT_DOUBLE_EQ(values.at("l0_p"), 1.092998e-10);
 }
 
 TEST(CharMeasures, MissingGarbledOrFailedOutputFailsWithTheFileName) {
-    std::string missing = error_of([] { read_measures(source("tests/cases/char/no_such.log"), {"t0_d"}); });
-    EXPECT_NE(missing.find("no_such.log"), std::string::npos);
-    std::string garbled = error_of([] { read_measures(source("tests/cases/char/measures_garbled.log"), {"t0_d"}); });
-    EXPECT_NE(garbled.find("measures_garbled.log"), std::string::npos);
+    std::string missing = error_of([] { read_measures(source("tests/cases/char/no_such.out"), {"t0_d"}); });
+    EXPECT_NE(missing.find("no_such.out"), std::string::npos);
+    std::string garbled = error_of([] { read_measures(source("tests/cases/char/measures_garbled.out"), {"t0_d"}); });
+    EXPECT_NE(garbled.find("measures_garbled.out"), std::string::npos);
     EXPECT_NE(garbled.find("not a number"), std::string::npos);
-    std::string failed = error_of([] { read_measures(source("tests/cases/char/measures_error.log"), {"t0_d"}); });
-    EXPECT_NE(failed.find("measures_error.log:3"), std::string::npos);
-    std::string absent = error_of([] { read_measures(source("tests/cases/char/measures_good.log"), {"t1_d"}); });
+    std::string failed = error_of([] { read_measures(source("tests/cases/char/measures_error.out"), {"t0_d"}); });
+    EXPECT_NE(failed.find("measures_error.out:3"), std::string::npos);
+    std::string absent = error_of([] { read_measures(source("tests/cases/char/measures_good.out"), {"t1_d"}); });
     EXPECT_NE(absent.find("no value of t1_d"), std::string::npos);
 }
 
