@@ -31,8 +31,10 @@ names its row in signoff/pending, which ``make check`` prints on every CI run.
      - high
      - One ``when`` for each controlling condition. Every allowed side state is timed at five grid
        points, and only the slowest are swept in full. Budgets are stated and measured on two cores.
-     - build/reports/characterisation.md with the transient count and CPU time of each cell, and a
-       CI run under ``taskset -c 0,1``. Pending as ``plan:characteriser``.
+     - ``ixsel char`` times every side state at five grid points and sweeps only the slowest, as
+       doc/characterisation.rst describes. build/reports/characterisation.md gives the transient
+       count and CPU time of each cell, and the README gives the time of a run under
+       ``taskset -c 0,1``.
    * - 3
      - A rate sweep inside the eye deck takes 20 to 40 minutes a corner (one PRBS7 pass took
        267 s), more than the 30 minutes that signoff allows a run.
@@ -83,16 +85,17 @@ names its row in signoff/pending, which ``make check`` prints on every CI run.
      - medium
      - The generator writes only under build/. ``make views`` copies the built views into the
        committed folders, and [[rebuilt]] pairs each folder with its build/ twin.
-     - The stale_committed_lef fault caught by rebuilt. Pending as ``plan:stale_committed_lef``
-       and ``plan:rebuilt``.
+     - The stale_committed_lef fault, which edits lef/TINV_X1.lef in a copy of the project, caught
+       by rebuilt in ``signoff run``. [[rebuilt]] pairs cdl/, lef/, lib/ and verilog/ with their
+       build/ twins.
    * - 9
      - A PSEL4 clock arc characterised with its side state held reaches the illegal state
        CK0 = CK1 = CK2 = 1, where Y never moves. The arc is then missing or differs from signoff's
        run, in which legal partners switch together.
      - medium
      - The legal partner switches with the input, the other way, and is left out of the side state.
-     - signoff's liberty and arcs checks on PSEL4_X2. Pending as ``plan:PSEL4_X2`` and
-       ``plan:characteriser``.
+     - signoff's liberty and arcs checks on PSEL4_X2. Pending as ``plan:PSEL4_X2``, because the
+       characteriser has no ``legal`` partner yet and no PSEL4 cell exists to use one.
    * - 10
      - With a row for every part not yet built and no release while a row stands, releases 1 and 2
        could never be cut.
@@ -372,8 +375,8 @@ Review of the changed plan
 After the first cells were measured, the plan was changed to Metal1-and-poly single-height cells,
 legs and placement units, a width that does not depend on the seed, and new lane clocking. A review of
 the changed plan reported five more faults, numbered on from the first review in "Design review of the
-ixsel plan", section "Review of the changed plan". None of the parts concerned is built yet, so each
-stands as a row in signoff/pending.
+ixsel plan", section "Review of the changed plan". Apart from the characteriser of finding 14, none
+of the parts concerned is built yet, so each stands as a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -398,8 +401,10 @@ stands as a row in signoff/pending.
      - high
      - Screening at three grid points with all states of a ``when`` in one ngspice run, and a stage
        of 20 minutes measured on two cores at every release.
-     - build/reports/characterisation.md and the README's two-core run. Pending as
-       ``plan:characteriser``.
+     - build/reports/characterisation.md and the README's two-core run. Release 1 screens at five
+       points (the middle and the four corners), because its two cells cost little. Whether three
+       points are needed to keep the 20-minute stage is measured again when the release 3 cells
+       exist.
    * - 15
      - A reset released straight from the word clock misses the count flip-flop's recovery time at
        ss at 1.875 and 2.5 Gb/s, so the lane starts two slots late.
