@@ -106,7 +106,7 @@ enum class Quantity { Edge, Disable, InputCharge, OutputCharge };
 
 constexpr double start_ns = 0.1;            // the input edge starts here
 constexpr double capacitance_slew_ns = 0.05;
-constexpr double settle_ohms = 30e3;       // time to settle after the ramp, per farad of load
+constexpr double settle_ohms = 40e3;       // time to settle after the ramp, per farad of load
 constexpr double hold_share = 0.1;
 constexpr double end_share = 0.999;        // the last sample is taken just before the stop time         // a disabled output's source sits this share of VDD off its rail
 
@@ -267,10 +267,8 @@ std::string deck(const Job& job, const CellInput& cell, const Corner& corner, co
                 out << "meas tran " << k << "_s trig v(y) val=" << number(t.y_rises ? low : high) << " " << y_edge
                     << "=last targ v(y) val=" << number(t.y_rises ? high : low) << " " << y_edge << "=last\n";
                 out << "meas tran " << k << "_q integ i(vvdd) from=0 to=" << number(stop) << "\n";
-                out << "meas tran " << k << "_i0 find i(vvdd) at=" << number(start_ns * 0.5e-9) << "\n";
-                out << "meas tran " << k << "_i1 find i(vvdd) at=" << number(stop * end_share) << "\n";
                 out << "meas tran " << k << "_y find v(y) at=" << number(stop * end_share) << "\n";
-                for (const char* suffix : {"_d", "_s", "_q", "_i0", "_i1", "_y"}) names.push_back(k + suffix);
+                for (const char* suffix : {"_d", "_s", "_q", "_y"}) names.push_back(k + suffix);
                 break;
             }
             case Quantity::Disable:
@@ -306,8 +304,10 @@ std::string deck(const Job& job, const CellInput& cell, const Corner& corner, co
         out << "let " << k << "_p = -(" << number(vdd) << "*i(vvdd)";
         for (const auto& pin : cell.logic.inputs)
             if (state.at(pin)) out << " + " << number(vdd) << "*i(v" << lower(pin) << ")";
-        out << ")\nprint " << k << "_p\ndestroy all\n";
+        out << ")\nlet " << k << "_s = -" << number(vdd) << "*i(vvdd)\n";
+        out << "print " << k << "_p " << k << "_s\ndestroy all\n";
         names.push_back(k + "_p");
+        names.push_back(k + "_s");
     }
     out << ".endc\n.end\n";
     return out.str();
@@ -417,7 +417,11 @@ Transient edge_transient(const Arc& arc, const Stimulus& stimulus, bool y_rises,
     return t;
 }
 
-EdgeMeasure edge_measure(const Job& job, const std::string& key, const Transient& t, double vdd, const std::string& cell) {
+// The energy leaves out the VDD leakage of the states before and after the input's midpoint, and the
+// charge that the load drew from VDD up to the stop time, so a tail that has not quite settled adds
+// nothing.
+EdgeMeasure edge_measure(const Job& job, const std::string& key, const Transient& t, double vdd, const std::string& cell,
+                         double leakage_before_w, double leakage_after_w) {
     const auto& v = job.values;
     double y_end = v.at(key + "_y");
     if (!settled(y_end, t.y_rises, vdd))
@@ -425,8 +429,8 @@ EdgeMeasure edge_measure(const Job& job, const std::string& key, const Transient
                          number(y_end) + " V)");
     double stop = stop_ns(t) * 1e-9, middle = (start_ns + ramp_ns(t.slew_ns) / 2) * 1e-9;
     double supply = -vdd * v.at(key + "_q");
-    double leakage = -vdd * (v.at(key + "_i0") * middle + v.at(key + "_i1") * (stop - middle));
-    double load = t.y_rises ? t.load_pf * 1e-12 * vdd * vdd : 0;
+    double leakage = leakage_before_w * middle + leakage_after_w * (stop - middle);
+    double load = t.y_rises ? t.load_pf * 1e-12 * vdd * y_end : 0;
     EdgeMeasure m;
     m.delay = v.at(key + "_d") * 1e9;
     m.slew = v.at(key + "_s") * 1e9;
@@ -650,6 +654,13 @@ CharResult characterise(const CharOptions& options) {
             out.logic = cell.logic;
             out.area_um2 = cell.area_um2;
 
+            // VDD leakage of each state, which the energies leave out
+            const Job& charge = jobs[charge_job[slot(c, k)]];
+            std::map<std::string, double> supply_leakage;
+            for (size_t i = 0; i < charge.leakage_states.size(); ++i)
+                supply_leakage[condition(charge.leakage_states[i], cell.logic.inputs)] =
+                    charge.values.at("l" + std::to_string(i) + "_s");
+
             // timing and energy
             for (size_t a = 0; a < cell.arcs.size(); ++a) {
                 ArcResult arc_result{cell.arcs[a], {}, {}};
@@ -691,7 +702,11 @@ CharResult characterise(const CharOptions& options) {
                             for (const auto& [job, sweep] : swept) {
                                 const std::string& key = sweep->keys[i][j];
                                 const Transient& t = job->transients[std::stoul(key.substr(1))];
-                                measures.push_back(edge_measure(*job, key, t, corner.vdd, cell.spec.name));
+                                InputState after = t.start;
+                                after[t.pin] = t.rises;
+                                measures.push_back(edge_measure(*job, key, t, corner.vdd, cell.spec.name,
+                                                                supply_leakage.at(condition(t.start, cell.logic.inputs)),
+                                                                supply_leakage.at(condition(after, cell.logic.inputs))));
                                 delays.push_back(measures.back().delay);
                             }
                             size_t best = slowest(delays);
@@ -706,7 +721,6 @@ CharResult characterise(const CharOptions& options) {
             }
 
             // capacitance
-            const Job& charge = jobs[charge_job[slot(c, k)]];
             auto capacitance_of = [&](const Job& job, const std::string& pin) {
                 std::vector<double> rise, fall;
                 for (const auto& t : job.transients) {

@@ -16,8 +16,8 @@ Level tbuf(const InputState& in) { return in.at("EN") ? level(in.at("A")) : Leve
 
 bool driven(Level value) { return value != Level::Z; }
 
-// The side states of a group as one product term where the term allows exactly the group, or else
-// as a sum of the group's states.
+// The side states of a group as one product term where the term allows exactly the group among the
+// given states, or else as a sum of the group's states.
 std::string group_condition(const std::vector<InputState>& group, const std::vector<InputState>& every_state,
                             const std::vector<std::string>& order) {
     if (group.size() == every_state.size()) return "";
@@ -107,7 +107,7 @@ std::vector<Arc> derive_arcs(const CellLogic& logic) {
             if (name != pin) others.push_back(name);
         auto side_states = all_states(others);
 
-        std::vector<InputState> positive, negative;
+        std::vector<InputState> positive, negative, driven_states;
         Arc enable{pin, ArcKind::Enable, "", true, {}, {}};
         Arc disable{pin, ArcKind::Disable, "", false, {}, {}};
         bool three_state = false;
@@ -117,6 +117,7 @@ std::vector<Arc> derive_arcs(const CellLogic& logic) {
             high[pin] = true;
             Level y_low = logic.evaluate(low), y_high = logic.evaluate(high);
             if (driven(y_low) && driven(y_high)) {
+                driven_states.push_back(side);
                 if (y_low == y_high) continue;
                 (y_high == Level::High ? positive : negative).push_back(side);
             } else if (driven(y_low) != driven(y_high)) {
@@ -134,7 +135,8 @@ std::vector<Arc> derive_arcs(const CellLogic& logic) {
         for (bool sense : {true, false}) {
             const auto& group = sense ? positive : negative;
             if (group.empty()) continue;
-            Arc arc{pin, ArcKind::Combinational, group_condition(group, side_states, others), sense, {}, {}};
+            // states in which Y floats need no condition, because three_state covers them
+            Arc arc{pin, ArcKind::Combinational, group_condition(group, driven_states, others), sense, {}, {}};
             for (const auto& side : group) {
                 arc.rise.push_back({side, sense});
                 arc.fall.push_back({side, !sense});
