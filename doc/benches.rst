@@ -16,7 +16,8 @@ report.
      - Rows
    * - skew
      - For each selector and three-state cell, the slowest select or enable to Y delay minus the
-       slowest data to Y delay in ps (``CELL_ps``), and the load used (``CELL_load_ff``).
+       slowest data to Y delay in ps (``CELL_ps``), the load used (``CELL_load_ff``) and every
+       delay taken.
      - One stretch row a cell, within ±10 ps.
    * - eye
      - For one ser16x4 lane at 1.25 Gb/s, the eye height in % of VDD (``height_pct``), the eye
@@ -38,9 +39,47 @@ The skew bench drives each cell's inputs with 50 ps ramps and loads each Xn cell
 10 fF, as the specification's skew rows state. TBUF_X8 therefore sees 80 fF and TBUF_X16 160 fF.
 The load matters because the slowest select edge and the slowest data edge can be opposite output
 edges, whose delays grow differently with the load. The bench prints the load beside every figure,
-for example ``TBUF_X16_ps`` and ``TBUF_X16_load_ff = 160``. Each figure is checked against the
-difference of the two delays that the same run prints, and against a second deck that simulates the
-cell again at the same load, so a swapped edge or a factor of two shows.
+for example ``TBUF_X16_ps`` and ``TBUF_X16_load_ff = 160``.
+
+Every delay runs from the input at 50% of VDD to Y at 50% of VDD, as "Characterisation", section
+"Measurements", defines it. The bench takes the following delays, each in every side state listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Cell
+     - Select or enable delays
+     - Data delays
+   * - MUX2I_X1
+     - S rising and falling, with D0 low and D1 high, and with D0 high and D1 low.
+     - D0 rising and falling with S low, and D1 rising and falling with S high, each with the
+       other data input low and high.
+   * - TINV_X1
+     - EN rising with A low and with A high, with Y starting at the other rail.
+     - A rising and falling with EN high.
+
+The figure is the slowest select or enable delay minus the slowest data delay. The bench prints
+every delay beside it, for example ``MUX2I_X1_s_rise_y_rise_ps``, so that the figure can be
+calculated again from the same output.
+
+The bench has one instance for each side state, and one input source drives the switching input of
+all of them. It rises at 100 ps and then toggles every 1 ns. The select and data delays are taken at
+its fourth and fifth edges, after a whole period of toggling, because the floating nodes inside the
+stacks keep the charge of earlier edges. Taken at the first edges after the operating point, some
+delays of MUX2I_X1 differed by up to 5.5 ps at tt. The enable delays are taken at the first edge,
+with Y set to the other rail by ``.ic``.
+
+tests/test_skew_bench.py runs the bench at tt with its own models and netlists, and checks that each
+figure equals the slowest-minus-slowest of the delays that the same run prints, within 0.01 ps. It
+then runs a second deck for each cell under tests/cases/skew, once for every delay. That deck drives
+the inputs with PWL sources, starts the switching input at its level after the measured edge,
+toggles it three times and then makes the measured edge. It takes the input's 50% time from the ramp
+instead of measuring it. A rising edge therefore follows a history that starts from the other state
+than in the bench, which shows whether the toggling before the edge is long enough. Every delay and
+every figure must agree with the bench within 1 ps or 3%, whichever is larger. The test also checks
+that doubled delays and swapped rising and falling edges fail this comparison, so a swapped edge or
+a factor of two shows.
 
 Eye
 ---
