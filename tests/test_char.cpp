@@ -87,7 +87,7 @@ TEST(CharLogic, Mux2iHasOneWhenForEachControllingCondition) {
 TEST(CharLogic, TinvHasEnableAndDisableArcsByTheLevelOfY) {
     auto arcs = derive_arcs(family_logic("TINV", {"A", "EN"}));
     ASSERT_EQ(arcs.size(), 3u);
-    const Arc* a = find_arc(arcs, "A", ArcKind::Combinational, "EN");
+    const Arc* a = find_arc(arcs, "A", ArcKind::Combinational, "");
     const Arc* enable = find_arc(arcs, "EN", ArcKind::Enable, "");
     const Arc* disable = find_arc(arcs, "EN", ArcKind::Disable, "");
     ASSERT_TRUE(a && enable && disable);
@@ -204,7 +204,7 @@ TEST(CharLiberty, WritesEveryGroupOfAThreeStateCell) {
     EXPECT_NE(text.find("three_state : \"!EN\";"), std::string::npos);
     EXPECT_NE(text.find("timing_type : three_state_enable;"), std::string::npos);
     EXPECT_NE(text.find("timing_type : three_state_disable;"), std::string::npos);
-    EXPECT_NE(text.find("when : \"EN\";"), std::string::npos);
+    EXPECT_EQ(text.find("when : \"EN\";"), std::string::npos);   // Y floats without EN, which three_state says
     EXPECT_NE(text.find("cell_leakage_power : 175;"), std::string::npos);
     EXPECT_NE(text.find("area : 9.072;"), std::string::npos);
 }
@@ -213,7 +213,7 @@ TEST(CharLiberty, ATableWithOneMissingPointFails) {
     CellResult cell = tinv_result();
     cell.arcs[0].fall.slew.values[4][2].reset();
     std::string error = error_of([&] { write_liberty("ixsel_tt", corners().front(), {cell}); });
-    EXPECT_NE(error.find("TINV_X1 A combinational when EN: fall_transition misses the point at slew 0.6408 ns, load 0.039 pF"),
+    EXPECT_NE(error.find("TINV_X1 A combinational: fall_transition misses the point at slew 0.6408 ns, load 0.039 pF"),
               std::string::npos) << error;
 }
 
@@ -224,7 +224,7 @@ TEST(CharSpecify, MiddlePointRoundedToOnePicosecond) {
     auto paths = specify_paths(cell);
     ASSERT_EQ(paths.size(), 2u);
     EXPECT_EQ(paths[0].pin, "A");
-    EXPECT_EQ(paths[0].condition, "EN");
+    EXPECT_EQ(paths[0].condition, "");
     EXPECT_DOUBLE_EQ(paths[0].delays_ns[0], 0.1 + 0.03 + 0.3 + 0.0004);   // rise at slew 3, load 3
     ASSERT_EQ(paths[1].delays_ns.size(), 6u);
 
@@ -234,7 +234,7 @@ TEST(CharSpecify, MiddlePointRoundedToOnePicosecond) {
     ports.inputs = {"A", "EN"};
     ports.outputs = {"Y"};
     std::string text = write_verilog(cell.spec, ports, paths);
-    EXPECT_NE(text.find("if (EN) (A => Y) = (0.430, 0.430);"), std::string::npos) << text;
+    EXPECT_NE(text.find("    (A => Y) = (0.430, 0.430);"), std::string::npos) << text;
     EXPECT_NE(text.find("(EN => Y) = (0.430, 0.430, 0.430, 0.430, 0.430, 0.430);"), std::string::npos) << text;
     EXPECT_EQ(verilog_condition("!D0&D1"), "!D0 && D1");
 }
