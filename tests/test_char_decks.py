@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""Times one table point of every arc kind with the decks in tests/cases/char and compares it with the tt Liberty."""
+
+import collections
+import concurrent.futures
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import unittest
+
+SOURCE = pathlib.Path(os.environ.get("IXSEL_SOURCE_DIR", pathlib.Path(__file__).resolve().parent.parent))
+CASES = SOURCE / "tests" / "cases" / "char"
+RUNS = SOURCE / "build" / "char_decks" / "tt"
+LIBERTY = "build/lib/ixsel_tt.lib"
+MODELS = "mos_tt"
+VDD = 1.2
+TEMPERATURE = 25
+
+DELAY_RELATIVE = 0.03
+DELAY_ABSOLUTE = 2e-12
+CAPACITANCE_RELATIVE = 0.05
+
+sys.path.insert(0, str(SOURCE / "scripts"))
+import liberty  # noqa: E402
+
+# Each edge of an arc lists the deck states that may give it. The table keeps the slowest.
+Arc = collections.namedtuple("Arc", "deck cell related_pin timing_type when rise_states fall_states")
+ARCS = {
+    "mux2i_d0": Arc("mux2i_d0.sp", "MUX2I_X1", "D0", "combinational", "!S", ("d1lo", "d1hi"), ("d1lo", "d1hi")),
+    "mux2i_s_d0lo": Arc("mux2i_s.sp", "MUX2I_X1", "S", "combinational", "!D0&D1", ("d0lo",), ("d0lo",)),
+    "mux2i_s_d0hi": Arc("mux2i_s.sp", "MUX2I_X1", "S", "combinational", "D0&!D1", ("d0hi",), ("d0hi",)),
+    "tinv_a": Arc("tinv_a.sp", "TINV_X1", "A", "combinational", None, ("enhi",), ("enhi",)),
+    "tinv_enable": Arc("tinv_enable.sp", "TINV_X1", "EN", "three_state_enable", None, ("alo",), ("ahi",)),
+    "tinv_disable": Arc("tinv_disable.sp", "TINV_X1", "EN", "three_state_disable", None, ("ahi",), ("alo",)),
+}
+CAPACITANCE_DECK = "tinv_y_cap.sp"
+CAPACITANCE_STATES = ("alo", "ahi")
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+MEASUREMENT = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+def expected_names(deck):
+    names = set()
+    for arc in ARCS.values():
+        if arc.deck == deck:
+            for edge in TABLES:
+                for state in getattr(arc, f"{edge}_states"):
+                    names.update((f"delay_{edge}_{state}", f"slew_{edge}_{state}"))
+    if deck == CAPACITANCE_DECK:
+        names.update(f"cap_{edge}_{state}" for edge in TABLES for state in CAPACITANCE_STATES)
+    return names
+
+
+def deck_point(deck):
+    """The slew in ns and the load in pF that the deck's .param line sets."""
+    text = (CASES / deck).read_text(encoding="utf-8")
+    slew = re.search(r"^\.param\s.*\bslew=([0-9.]+)n\b", text, re.M)
+    load = re.search(r"^\.param\s.*\bload=([0-9.]+)p\b", text, re.M)
+    if slew is None or load is None:
+        raise AssertionError(f"{deck}: no .param line with slew=...n and load=...p")
+    return float(slew.group(1)), float(load.group(1))
+
+
+def write_run_folder(deck, folder):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise AssertionError("PDK_ROOT is not set")
+    ngspice_folder = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    netlists = [SOURCE / "build" / "extracted" / f"{cell}.spice" for cell in ("MUX2I_X1", "TINV_X1")]
+    for required in [ngspice_folder / "models" / "cornerMOSlv.lib", *netlists]:
+        if not required.is_file():
+            raise AssertionError(f"missing {required}")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    osdi = "".join(f"osdi '{ngspice_folder / 'osdi' / name}'\n"
+                   for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+    (folder / ".spiceinit").write_text("* written by tests/test_char_decks.py\nset num_threads=1\n" + osdi,
+                                       encoding="utf-8")
+    includes = "".join(f".include '{netlist}'\n" for netlist in netlists)
+    (folder / "header.sp").write_text(
+        "* written by tests/test_char_decks.py\n"
+        f".lib '{ngspice_folder / 'models' / 'cornerMOSlv.lib'}' {MODELS}\n"
+        f"{includes}.param vdd={VDD}\n.temp {TEMPERATURE}\n", encoding="utf-8")
+    shutil.copy(CASES / deck, folder / deck)
+
+
+def run_deck(deck, names):
+    """{measurement: value in s or F} of a batch run of DECK in its own folder under build/, holding all NAMES."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise AssertionError("ngspice is not on PATH")
+    folder = RUNS / pathlib.Path(deck).stem
+    write_run_folder(deck, folder)
+    with open(folder / "ngspice.out", "w", encoding="utf-8") as log:
+        result = subprocess.run([ngspice, "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                check=False)
+    log_name = os.path.relpath(folder / "ngspice.out", SOURCE)
+    text = (folder / "ngspice.out").read_text(encoding="utf-8", errors="replace")
+    if result.returncode != 0:
+        raise AssertionError(f"{deck}: ngspice ended with {result.returncode}, see {log_name}")
+    values = {}
+    for line in text.splitlines():
+        if "failed!" in line or re.search(r"\berror\b", line, re.I):
+            raise AssertionError(f"{deck}: {line.strip()} (in {log_name})")
+        match = MEASUREMENT.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = sorted(set(names) - values.keys())
+    if missing:
+        raise AssertionError(f"{deck}: no result for {', '.join(missing)} in {log_name}")
+    return values
+
+
+RESULTS = {}
+
+
+def setUpModule():
+    decks = sorted({arc.deck for arc in ARCS.values()} | {CAPACITANCE_DECK})
+    workers = min(len(os.sched_getaffinity(0)), len(decks))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {deck: pool.submit(run_deck, deck, expected_names(deck)) for deck in decks}
+    for deck, future in futures.items():
+        try:
+            RESULTS[deck] = future.result()
+        except AssertionError as error:
+            RESULTS[deck] = error
+
+
+def results(deck):
+    if isinstance(RESULTS.get(deck), AssertionError):
+        raise RESULTS[deck]
+    return RESULTS[deck]
+
+
+def slowest(arc, edge):
+    """(delay, slew, state) of the slowest state of ARC for an edge of Y, in s."""
+    values = results(arc.deck)
+    state = max(getattr(arc, f"{edge}_states"), key=lambda s: values[f"delay_{edge}_{s}"])
+    return values[f"delay_{edge}_{state}"], values[f"slew_{edge}_{state}"], state
+
+
+def agrees(measured, table, relative, absolute=0.0):
+    difference = abs(measured - table)
+    return difference <= relative * abs(measured) or difference <= absolute
+
+
+def compare_arc(library, arc, report):
+    """Appends a line for every pair of ARC to REPORT and returns whether each agrees within 3% or 2 ps."""
+    slew, load = deck_point(arc.deck)
+    time_unit = liberty.unit(library, "time_unit")
+    when = f" when {arc.when}" if arc.when else ""
+    outcomes = []
+    for edge, tables in TABLES.items():
+        delay, transition, state = slowest(arc, edge)
+        for table, measured in zip(tables, (delay, transition)):
+            pair = f"{arc.cell} {arc.related_pin} to Y {arc.timing_type}{when} {table} at {slew:g} ns, {load:g} pF"
+            try:
+                value = liberty.table_value(library, arc.cell, "Y", arc.related_pin, arc.timing_type, arc.when,
+                                            table, slew, load) * time_unit
+            except liberty.LibertyError as error:
+                report.append(f"{pair}: deck {measured * 1e9:.5f} ns ({state}), {error} FAIL")
+                outcomes.append(False)
+                continue
+            good = agrees(measured, value, DELAY_RELATIVE, DELAY_ABSOLUTE)
+            report.append(f"{pair}: deck {measured * 1e9:.5f} ns ({state}), Liberty {value * 1e9:.5f} ns, "
+                          f"{(value - measured) / measured * 100:+.1f}% {'ok' if good else 'FAIL'}")
+            outcomes.append(good)
+    return outcomes
+
+
+class CompareWithLiberty(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.library, cls.error = None, None
+        try:
+            # the short name when run from the project root, as ctest does
+            cls.library = liberty.read(LIBERTY if pathlib.Path.cwd() == SOURCE.resolve() else SOURCE / LIBERTY)
+        except liberty.LibertyError as error:
+            cls.error = error
+
+    def check_arc(self, name):
+        if self.error:
+            self.fail(str(self.error))
+        report = []
+        outcomes = compare_arc(self.library, ARCS[name], report)
+        print("\n".join(report))
+        if not all(outcomes):
+            self.fail("\n".join(line for line in report if line.endswith("FAIL")))
+
+    def test_mux2i_d0(self):
+        self.check_arc("mux2i_d0")
+
+    def test_mux2i_s_when_not_d0_and_d1(self):
+        self.check_arc("mux2i_s_d0lo")
+
+    def test_mux2i_s_when_d0_and_not_d1(self):
+        self.check_arc("mux2i_s_d0hi")
+
+    def test_tinv_a(self):
+        self.check_arc("tinv_a")
+
+    def test_tinv_enable(self):
+        self.check_arc("tinv_enable")
+
+    def test_tinv_disable(self):
+        self.check_arc("tinv_disable")
+
+    def test_tinv_y_capacitance(self):
+        if self.error:
+            self.fail(str(self.error))
+        values = results(CAPACITANCE_DECK)
+        rise = [values[f"cap_rise_{state}"] for state in CAPACITANCE_STATES]
+        fall = [values[f"cap_fall_{state}"] for state in CAPACITANCE_STATES]
+        expected = {"rise_capacitance": sum(rise) / len(rise), "fall_capacitance": sum(fall) / len(fall),
+                    "capacitance": sum(rise + fall) / len(rise + fall)}
+        farads = liberty.unit(self.library, "capacitive_load_unit")
+        report, bad = [], []
+        for name, measured in expected.items():
+            value = liberty.pin_number(self.library, "TINV_X1", "Y", name) * farads
+            good = agrees(measured, value, CAPACITANCE_RELATIVE)
+            report.append(f"TINV_X1 Y {name} with EN low: deck {measured * 1e12:.6f} pF, "
+                          f"Liberty {value * 1e12:.6f} pF, {(value - measured) / measured * 100:+.1f}% "
+                          f"{'ok' if good else 'FAIL'}")
+            if not good:
+                bad.append(report[-1])
+        print("\n".join(report))
+        if bad:
+            self.fail("\n".join(bad))
+
+    def test_tinv_y_three_state(self):
+        if self.error:
+            self.fail(str(self.error))
+        self.assertEqual(liberty.plain(liberty.pin_attribute(self.library, "TINV_X1", "Y", "three_state")), "!EN")
+
+
+class ReaderCases(unittest.TestCase):
+    def assert_error(self, call, *texts):
+        with self.assertRaises(liberty.LibertyError) as caught:
+            call()
+        for text in texts:
+            self.assertIn(text, str(caught.exception))
+
+    def test_missing_file(self):
+        self.assert_error(lambda: liberty.read(CASES / "missing.lib"), "missing", "missing.lib")
+
+    def test_garbled_file(self):
+        self.assert_error(lambda: liberty.read(CASES / "garbled.lib"), "garbled.lib:13", "expected ')'")
+
+    def test_table_with_a_point_missing(self):
+        library = liberty.read(CASES / "point_missing.lib")
+        self.assert_error(lambda: liberty.table_value(library, "MUX2I_X1", "Y", "D0", "combinational", "!S",
+                                                      "cell_rise", 0.0966, 0.039),
+                          "point_missing.lib", "cell_rise", "rows of 3, 2, 3 values")
+
+    def test_slew_missing_from_the_index(self):
+        library = liberty.read(CASES / "point_missing.lib")
+        self.assert_error(lambda: liberty.table_value(library, "MUX2I_X1", "Y", "D0", "combinational", "!S",
+                                                      "cell_fall", 0.174, 0.039),
+                          "point_missing.lib", "cell_fall", "no slew 0.174")
+
+    def test_missing_group(self):
+        library = liberty.read(CASES / "swapped_edge.lib")
+        self.assert_error(lambda: liberty.table_value(library, "MUX2I_X1", "Y", "S", "combinational", "!D0&D1",
+                                                      "cell_rise", 0.174, 0.039),
+                          "swapped_edge.lib", "0 groups of timing of MUX2I_X1 S to Y")
+        self.assert_error(lambda: liberty.table_value(library, "MUX2I_X1", "Y", "D1", "combinational", "S",
+                                                      "rise_transition", 0.174, 0.039),
+                          "swapped_edge.lib", "0 groups of rise_transition")
+        self.assert_error(lambda: liberty.pin_number(library, "TINV_X1", "Y", "capacitance"),
+                          "swapped_edge.lib", "0 groups of cell TINV_X1")
+
+    def test_swapped_edge_does_not_match(self):
+        library = liberty.read(CASES / "swapped_edge.lib")
+        arc = ARCS["mux2i_d0"]
+        self.assertAlmostEqual(liberty.table_value(library, "MUX2I_X1", "Y", "D0", "combinational", "!S",
+                                                   "cell_rise", 0.174, 0.039), 0.2566)
+        self.assertAlmostEqual(liberty.table_value(library, "MUX2I_X1", "Y", "D1", "combinational", "S",
+                                                   "cell_rise", 0.174, 0.039), 0.3216)
+        report = []
+        outcomes = compare_arc(library, arc, report)
+        print("\n".join(report))
+        self.assertEqual(outcomes, [False] * 4)
+
+    def test_kit_liberty(self):
+        kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
+            "sg13g2_stdcell_typ_1p20V_25C.lib"
+        library = liberty.read(kit)
+        self.assertEqual(liberty.unit(library, "time_unit"), 1e-9)
+        self.assertEqual(liberty.unit(library, "capacitive_load_unit"), 1e-12)
+        self.assertEqual(liberty.table_value(library, "sg13g2_einvn_2", "Z", "TE_B", "three_state_enable_rise", None,
+                                             "cell_rise", 0.174, 0.0825638), 0.318195)
+        self.assertEqual(liberty.pin_attribute(library, "sg13g2_einvn_2", "Z", "three_state"), "TE_B")
+
+
+class DeckRuns(unittest.TestCase):
+    def test_measurement_that_fails(self):
+        with self.assertRaises(AssertionError) as caught:
+            run_deck("no_edge.sp", ["delay_rise_enlo"])
+        self.assertIn("no_edge.sp", str(caught.exception))
+        self.assertIn("delay_rise_enlo", str(caught.exception))
+
+    def test_result_missing(self):
+        with self.assertRaises(AssertionError) as caught:
+            run_deck("tinv_a.sp", ["delay_rise_enhi", "delay_rise_enlo"])
+        self.assertIn("tinv_a.sp: no result for delay_rise_enlo", str(caught.exception))
+
+
+class Tolerances(unittest.TestCase):
+    def test_delay_limits(self):
+        self.assertTrue(agrees(0.300e-9, 0.3089e-9, DELAY_RELATIVE, DELAY_ABSOLUTE))
+        self.assertFalse(agrees(0.300e-9, 0.3091e-9, DELAY_RELATIVE, DELAY_ABSOLUTE))
+        self.assertTrue(agrees(0.010e-9, 0.0119e-9, DELAY_RELATIVE, DELAY_ABSOLUTE))
+        self.assertFalse(agrees(0.010e-9, 0.0121e-9, DELAY_RELATIVE, DELAY_ABSOLUTE))
+
+    def test_factor_of_two(self):
+        self.assertFalse(agrees(0.300e-9, 0.600e-9, DELAY_RELATIVE, DELAY_ABSOLUTE))
+        self.assertFalse(agrees(0.300e-9, 0.150e-9, DELAY_RELATIVE, DELAY_ABSOLUTE))
+        self.assertFalse(agrees(1.76e-15, 3.52e-15, CAPACITANCE_RELATIVE))
+
+    def test_capacitance_limit(self):
+        self.assertTrue(agrees(2.000e-15, 2.099e-15, CAPACITANCE_RELATIVE))
+        self.assertFalse(agrees(2.000e-15, 2.101e-15, CAPACITANCE_RELATIVE))
+
+
+if __name__ == "__main__":
+    unittest.main()
