@@ -66,7 +66,8 @@ def macro_size(body, path, macro):
     return None
 
 
-def cell_width_nm(path, cell):
+def cell_size_nm(path, cell):
+    """Returns (width_nm, height_nm) of the MACRO CELL of a LEF file."""
     if not os.path.isfile(path):
         raise ReportError(f"{path}: no LEF for cell {cell}")
     sizes = macro_sizes(path)
@@ -74,7 +75,11 @@ def cell_width_nm(path, cell):
         raise ReportError(f"{path}: no MACRO {cell}")
     if sizes[cell] is None:
         raise ReportError(f"{path}: macro {cell} has no SIZE")
-    return sizes[cell][0]
+    return sizes[cell]
+
+
+def cell_width_nm(path, cell):
+    return cell_size_nm(path, cell)[0]
 
 
 def micrometres(width_nm):
