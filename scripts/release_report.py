@@ -9,6 +9,7 @@ import re
 import shlex
 import subprocess
 import sys
+import tomllib
 from collections import namedtuple
 
 from cells_report import KIT_CELLS, ReportError, cell_size_nm, sites
@@ -28,11 +29,9 @@ RELEASE_CELLS = ("MUX2I_X1", "TINV_X1")
 SLEW_NS = 0.3294
 LOAD_PF = 0.0648
 
-# columns that we read from signoff's spec/values.csv, one row a figure and corner
-FIGURE_COLUMN = "figure"
-CORNER_COLUMN = "corner"
-VALUE_COLUMN = "value"
-UNIT_COLUMN = "unit"
+# The header of signoff's spec/values.csv. We read ROW as the name of a row of the specification,
+# WHERE as the corner, and NETLIST as the netlist that the bench ran on.
+VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 Pins = namedtuple("Pins", "output data select enable")
 
@@ -133,8 +132,29 @@ def arc_label(pins, arc, worst):
 
 # skew figures of signoff's spec run
 
-def read_values(path):
-    """Returns {(figure, corner): (text, line)} from a values file."""
+Specification = namedtuple("Specification", "rows corners")
+Measurement = namedtuple("Measurement", "value unit netlist line")
+
+
+def read_specification(path):
+    """The rows of the specification by figure, as {figure: (name, unit)}, and its corners."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except OSError as error:
+        raise ReportError(f"{path}: cannot read the specification ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+    try:
+        rows = {spec["figure"]: (spec["name"], spec["unit"]) for spec in limits["spec"]}
+        corners = [corner["name"] for corner in limits["corner"]]
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{path}: a [[spec]] or [[corner]] has no {error}") from None
+    return Specification(rows, corners)
+
+
+def read_values(path, specification):
+    """Returns {(row, where): [Measurement]} from a values file."""
     try:
         with open(path, encoding="utf-8", newline="") as handle:
             rows = list(csv.reader(handle))
@@ -147,10 +167,11 @@ def read_values(path):
     if not rows:
         raise ValuesError(f"{path}: the values file is empty")
     header = [column.strip() for column in rows[0]]
-    missing = [column for column in (FIGURE_COLUMN, CORNER_COLUMN, VALUE_COLUMN) if column not in header]
+    missing = [column for column in VALUES_COLUMNS if column not in header]
     if missing:
         raise ValuesError(f"{path}: the header has no column {', '.join(missing)} "
                           f"(it has {', '.join(header) or 'none'})")
+    names = {name for name, _ in specification.rows.values()}
     values = {}
     for line, row in enumerate(rows[1:], start=2):
         if not row:
@@ -158,29 +179,37 @@ def read_values(path):
         if len(row) != len(header):
             raise ValuesError(f"{path}:{line}: {len(row)} fields under a header of {len(header)}")
         fields = dict(zip(header, (field.strip() for field in row)))
-        key = (fields[FIGURE_COLUMN], fields[CORNER_COLUMN])
-        if key in values:
-            raise ValuesError(f"{path}:{line}: {key[0]} at {key[1]} is given twice")
-        values[key] = (fields[VALUE_COLUMN], fields.get(UNIT_COLUMN), line)
+        if fields["row"] not in names:
+            raise ValuesError(f"{path}:{line}: {fields['row']!r} is not the name of a row of the specification")
+        measurement = Measurement(fields["value"], fields["unit"], fields["netlist"], line)
+        values.setdefault((fields["row"], fields["where"]), []).append(measurement)
     return values
 
 
-def figure(values, path, name, corner, unit):
-    """Returns (number, None), or (None, the reason why the figure was not measured)."""
-    if (name, corner) not in values:
-        return None, f"{shown(path)} has no {name} at {corner}"
-    text, given_unit, line = values[(name, corner)]
+def skew(values, path, specification, cell, corner):
+    """Returns (skew in ps, netlist, None), or (None, None, the reason why it was not measured)."""
+    figure = f"skew.{cell}_ps"
+    if figure not in specification.rows:
+        raise ReportError(f"the specification has no row for {figure}")
+    name, unit = specification.rows[figure]
+    measurements = values.get((name, corner), [])
+    if not measurements:
+        return None, None, f"{shown(path)} has no {name} at {corner}"
+    if len(measurements) > 1:
+        lines = ", ".join(str(measurement.line) for measurement in measurements)
+        raise ValuesError(f"{path}: {name} at {corner} is given {len(measurements)} times (lines {lines})")
+    text, given_unit, netlist, line = measurements[0]
     if text == "":
-        return None, f"{name} at {corner} is empty in {shown(path)}"
+        return None, None, f"{name} at {corner} is empty in {shown(path)}"
     try:
         value = float(text)
     except ValueError:
         raise ValuesError(f"{path}:{line}: {name} at {corner} is {text!r}, no number") from None
     if not math.isfinite(value):
         raise ValuesError(f"{path}:{line}: {name} at {corner} is {text!r}, no finite number")
-    if given_unit not in (None, "", unit):
-        raise ValuesError(f"{path}:{line}: {name} at {corner} is in {given_unit}, not {unit}")
-    return value, None
+    if given_unit != unit:
+        raise ValuesError(f"{path}:{line}: {name} at {corner} is in {given_unit!r}, not {unit}")
+    return value, netlist, None
 
 
 # report
@@ -239,29 +268,33 @@ def size_section(lef_dir, kit_lef, commit):
     ]
 
 
-def skew_section(values_path, commit):
-    values = read_values(values_path)
+def skew_section(values_path, limits_path, commit):
+    specification = read_specification(limits_path)
+    values = read_values(values_path, specification)
     rows = []
     for cell in RELEASE_CELLS:
         pins = PINS[cell]
         for corner in CORNERS:
-            skew, reason = figure(values, values_path, f"skew.{cell}_ps", corner, "ps")
-            load, load_reason = figure(values, values_path, f"skew.{cell}_load_ff", corner, "fF")
-            skew_text = signed(skew) if reason is None else f"not measured ({reason})"
-            load_text = f"{load:g}" if load_reason is None else f"not measured ({load_reason})"
-            rows.append(f"| {cell} | {pins.select} to {pins.output} | {corner} | {skew_text} | {load_text} |")
+            if corner not in specification.corners:
+                raise ReportError(f"{limits_path}: the specification has no corner {corner}")
+            value, netlist, reason = skew(values, values_path, specification, cell, corner)
+            if reason is None:
+                rows.append(f"| {cell} | {pins.select} to {pins.output} | {corner} | {signed(value)} | {netlist} |")
+            else:
+                rows.append(f"| {cell} | {pins.select} to {pins.output} | {corner} | not measured ({reason}) | |")
     return [
         "## Skew",
         "",
-        "The skew is the slowest select (S) or enable (EN) to Y delay minus the slowest data to Y delay.",
-        "The skew bench measures it on the extracted netlist with 50 ps input ramps, and prints the load",
-        "beside it.",
+        "The skew is the slowest select (S) or enable (EN) to Y delay minus the slowest data to Y delay,",
+        "as the skew bench measures it with 10 fF on Y and 50 ps input ramps. The netlist column names the",
+        "netlist that the bench ran on.",
         "",
-        "| cell | arc | corner | skew (ps) | load (fF) |",
-        "| --- | --- | --- | ---: | ---: |",
+        "| cell | arc | corner | skew (ps) | netlist |",
+        "| --- | --- | --- | ---: | --- |",
         *rows,
         "",
-        f"The skew figures are from `{shown(values_path)}` of commit `{commit}`.",
+        f"The skew figures are from `{shown(values_path)}` of commit `{commit}`, with the rows of "
+        f"`{shown(limits_path)}`.",
     ]
 
 
@@ -312,7 +345,7 @@ def report(args, kit_lef, kit_libs, commit, command):
         "",
         *size_section(args.lef_dir, kit_lef, commit),
         "",
-        *skew_section(args.values, commit),
+        *skew_section(args.values, args.limits, commit),
         "",
         f"Delays and energies below are read from the Liberty tables at an input slew of {args.slew:g} ns",
         f"and a load of {args.load:g} pF, with bilinear interpolation between the grid points where a",
@@ -356,6 +389,8 @@ def main(argv):
     parser.add_argument("--lib-ss", required=True, help="our ss Liberty (build/lib/ixsel_ss.lib)")
     parser.add_argument("--values", required=True,
                         help="signoff's spec values (build/signoff/ixsel/spec/values.csv)")
+    parser.add_argument("--limits", default=os.path.join(REPOSITORY, "signoff", "ixsel.limits.toml"),
+                        help="specification whose rows name the skew figures (signoff/ixsel.limits.toml)")
     parser.add_argument("--commit", help="commit of the run that made the inputs (default: git HEAD)")
     parser.add_argument("--kit-lef", help="the kit's cell LEF (default: $PDK_ROOT/" + KIT_LEF + ")")
     parser.add_argument("--kit-lib-tt", help="the kit's tt Liberty (default: $PDK_ROOT/" + KIT_LIBS["tt"] + ")")
