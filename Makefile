@@ -36,7 +36,9 @@ EXTRACTED := $(BUILD)/extracted
 CELL_NETLISTS := $(foreach cell,$(CELLS),$(EXTRACTED)/$(cell).spice)
 LIBERTY := $(BUILD)/lib/ixsel_tt.lib $(BUILD)/lib/ixsel_ss.lib
 
-.PHONY: all venv program cells cell-views cell extract liberty liberty-views views report routability check clean FORCE
+SKEW_VALUES := $(BUILD)/signoff/ixsel.sim.skew/spec/values.csv
+
+.PHONY: all venv program cells cell-views cell extract liberty liberty-views views report release-report routability check clean FORCE
 .DELETE_ON_ERROR:
 
 all: cells liberty report
@@ -99,14 +101,20 @@ $(LIBERTY) &: $(CELL_NETLISTS) $(foreach cell,$(CELLS),cells/$(cell).toml) $(IXS
 	$(IXSEL) char $(foreach cell,$(CELLS),--spec cells/$(cell).toml) --extracted $(EXTRACTED) --lef $(BUILD)/lef \
 	  --out $(BUILD) --kit $(KIT) --pdk-root $(PDK_ROOT) --workers $(WORKERS)
 
+# release 1 beside the kit's cells, with the skew of one signoff sim run of the skew bench
+release-report: liberty
+	signoff sim $(SIGNOFF_CONFIG) skew
+	$(PYTHON) scripts/release_report.py $(BUILD)/reports/release1.md --lef-dir $(BUILD)/lef \
+	  --lib-tt $(BUILD)/lib/ixsel_tt.lib --lib-ss $(BUILD)/lib/ixsel_ss.lib --values $(SKEW_VALUES)
+
 # committed views and reports from the built ones
-views: cells liberty report
+views: cells liberty report release-report
 	mkdir -p cdl lef lib verilog reports
 	cp $(foreach cell,$(CELLS),$(BUILD)/cdl/$(cell).cdl) cdl/
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) $(wildcard $(BUILD)/lef/ixsel_sites.lef) lef/
 	cp $(LIBERTY) lib/
 	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
-	cp $(BUILD)/reports/cells.md reports/
+	cp $(BUILD)/reports/cells.md $(BUILD)/reports/release1.md reports/
 
 # width report
 report: cells
@@ -117,7 +125,7 @@ routability: cells
 	$(PYTHON) tests/routability.py $(BUILD)/lef
 
 # unit tests, sign-off and the pending list
-check: all
+check: all release-report
 	@status=0; \
 	echo "ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS)"; \
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS) || status=1; \

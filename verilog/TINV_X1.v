@@ -9,7 +9,7 @@ module TINV_X1 (A, EN, Y);
   notif1 (Y, A, EN);
 
   specify
-    if (EN) (A => Y) = (0.510, 0.409);
+    (A => Y) = (0.510, 0.409);
     (EN => Y) = (0.473, 0.404, 0.005, 0.473, 0.109, 0.404);
   endspecify
 endmodule

@@ -5,8 +5,9 @@ ixsel is a library of selector and three-state cells for the IHP SG13G2 kit, and
 rows beside the kit's sg13g2_stdcell and routes them with OpenROAD. Every cell is made from a short
 spec under cells/. The generator builds the cell's netlist, places and routes it with z3 on rules
 read from the kit, and writes the layout, schematic, LEF and Verilog from the same data. Every shape
-comes from the cell template, the rule table and the solvers, and no kit cell is copied. Release 1
-holds MUX2I_X1 and TINV_X1.
+comes from the cell template, the rule table and the solvers, and no kit cell is copied. The Liberty
+views at the tt and ss corners come from our own ngspice runs on the netlists that `signoff extract`
+writes from the layouts. Release 1 holds MUX2I_X1 and TINV_X1.
 
 ## Set-up
 
@@ -17,28 +18,47 @@ make
 make check
 ```
 
-`make` builds the library from source: a venv with z3-solver, the program, every cell and the width
-report, all under build/. `make check` builds what is missing, runs the unit tests and `signoff run signoff/ixsel.toml`,
+`make` builds the library from source: a venv with z3-solver, the program, every cell, the
+extracted netlists, the Liberty views and the width report, all under build/. `make check` builds
+what is missing, writes the release report, runs the unit tests and `signoff run signoff/ixsel.toml`,
 prints the pending list, and fails when a test or the sign-off fails. .ci/run installs the Debian
-packages that the build uses and then runs `make check`.
+packages that the build uses and then runs `make` and `make check`.
 
-The project needs the `signoff` command and the kit under the folder that the environment variable
-PDK_ROOT names. `make` stops at once when PDK_ROOT is not set or is not a folder. Only the
+The project needs the `signoff` command, ngspice and the kit under the folder that the environment
+variable PDK_ROOT names. `make` stops at once when PDK_ROOT is not set or is not a folder. Only the
 last line of `signoff run`, SIGNOFF PASS, means that the library is signed off. SIGNOFF OPEN means
 that everything that failed stands on the pending list.
 
 | command | does |
 | --- | --- |
 | `make` | builds the venv, the program, every cell in CELLS (several at once, one worker a core) and build/reports/cells.md |
-| `make cell CELL=NAME` | regenerates the views of one cell |
-| `make views` | copies the built CDL, LEF, Verilog and cells.md over the committed cdl/, lef/, verilog/ and reports/ |
+| `make cell CELL=NAME` | regenerates the views of one cell, and leaves the Liberty as it was |
+| `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
+| `make liberty` | characterises every cell at tt and ss with `ixsel char`: build/lib/ixsel_tt.lib, build/lib/ixsel_ss.lib, the Verilog with specify delays and build/reports/characterisation.md |
+| `make views` | copies the built CDL, LEF, Liberty, Verilog and reports over the committed cdl/, lef/, lib/, verilog/ and reports/ |
 | `make report` | writes build/reports/cells.md from the built LEFs and the kit's LEF |
+| `make release-report` | runs the skew bench once with `signoff sim` and writes build/reports/release1.md, our cells beside the kit's |
 | `make routability` | routes the built cells in a dense block beside kit cells with OpenROAD |
 | `make check` | runs ctest and `signoff run signoff/ixsel.toml`, then prints signoff/pending |
 
 One cell is built with `build/ixsel build --spec cells/CELL.toml --out build`, which writes its views
 under build/cdl, build/gds, build/lef, build/verilog, build/geometry and build/reports. A failed build
 leaves the earlier views of that cell as they were.
+
+## Characterisation
+
+`ixsel char` simulates each extracted cell with ngspice at tt (mos_tt, 1.20 V, 25 °C) and ss (mos_ss,
+1.08 V, 125 °C) on the kit's 7×7 index grids, one ngspice run a worker and one worker a core. It
+writes one `when` for each condition under which an input controls Y, and each table keeps the
+slowest side state that its `when` allows. Three-state cells get enable and disable arcs from EN and
+Y's capacitance with the driver off. Every input has its capacitance, every state its leakage, and
+every arc its rise and fall energy. The Verilog specify delays are the tt table values at the middle
+grid point, rounded to 1 ps. doc/characterisation.rst gives the definition of every figure.
+
+A failed ngspice run, a failed measure or a missing value stops the characterisation with the cell's
+name, and the earlier Liberty and Verilog then stay. Each run's deck and output stay in
+build/char/workerN/. build/reports/characterisation.md gives the transient count and the CPU seconds
+of every cell at each corner.
 
 ## Routability
 
@@ -64,12 +84,12 @@ iteration of detailed routing.
 | --- | --- |
 | src/ | the generator (C++17) |
 | cells/ | one spec a cell |
-| cdl/, lef/, verilog/ | committed views, copied from build/ by `make views` |
+| cdl/, lef/, lib/, verilog/ | committed views, copied from build/ by `make views` |
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | scripts/ | report and check scripts |
-| tests/ | unit tests, with tests/cases/ for inputs we write |
-| doc/ | the cell template, the design review table, the block and the benches |
+| tests/ | unit tests, with tests/cases/ for inputs we write and tests/faults/ for planted faults |
+| doc/ | the cell template, characterisation, the design review table, the block and the benches |
 | reports/ | short generated reports |
 
 Everything that the build makes goes under build/, which is not committed. signoff/ixsel.limits.toml
