@@ -70,10 +70,13 @@ Measurements
      - A DC operating point in every state of the inputs, as the sum of the power that every source
        delivers. A disabled output is held at 0 V. ``cell_leakage_power`` is the mean of the states.
    * - Internal energy
-     - The energy that the VDD source delivers during one transient of an arc, less the leakage
-       energy of the starting state up to the input's 50% time and of the final state after it, and
-       less C·VDD² of the load when Y rises. It is given as ``rise_power`` and ``fall_power`` of Y,
-       by the edge of Y, for the same pin and ``when`` as the timing arc, in pJ.
+     - The energy that the VDD source delivers during one transient of an arc, less the VDD
+       leakage of the starting state up to the input's 50% time and of the final state after it,
+       and less the charge that the load has drawn from VDD by the end (C·VDD·V(Y)) when Y rises.
+       The leakage of each state comes from its DC operating point, because a transient at a large
+       load ends with some charging current still flowing. The energy is given as ``rise_power``
+       and ``fall_power`` of Y, by the edge of Y, for the same pin and ``when`` as the timing arc,
+       in pJ.
 
 The .spiceinit, the decks and the ngspice output of every run stay in the run folders under
 build/char/ and are not committed.
@@ -82,7 +85,8 @@ Side states
 -----------
 
 An input controls Y under one or more conditions of the other inputs. MUX2I_X1 has ``when`` "!S" for
-D0, "S" for D1, and "!D0&D1" and "D0&!D1" for S. Every state of the other inputs that a ``when``
+D0, "S" for D1, and "!D0&D1" and "D0&!D1" for S. States in which Y floats need no condition, because
+``three_state`` covers them, so A of TINV_X1 has no ``when``. Every state of the other inputs that a ``when``
 allows is a side state, so D0 to Y has the two side states D1 low and D1 high. signoff asks that a
 table hold the slowest side state that its ``when`` allows. The characteriser therefore times every
 side state at five grid points first, the middle of the table and its four corners, both edges of
