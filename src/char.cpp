@@ -403,9 +403,9 @@ struct Sweep {
 
 const std::vector<std::pair<size_t, size_t>> screening_points = {{3, 3}, {0, 0}, {0, 6}, {6, 0}, {6, 6}};
 
-Transient edge_transient(const Arc& arc, const Stimulus& stimulus, bool y_rises, double slew, double load) {
+Transient arc_transient(const Arc& arc, const Stimulus& stimulus, bool y_rises, double slew, double load) {
     Transient t;
-    t.quantity = Quantity::Edge;
+    t.quantity = arc.kind == ArcKind::Disable ? Quantity::Disable : Quantity::Edge;
     t.pin = arc.pin;
     t.start = stimulus.side;
     t.start[arc.pin] = !stimulus.input_rises;
@@ -490,7 +490,7 @@ CharResult characterise(const CharOptions& options) {
         for (size_t i = 0; i < grid.slews_ns.size(); ++i) {
             sweep.keys.emplace_back();
             for (size_t j = 0; j < grid.loads_pf.size(); ++j) {
-                Transient t = edge_transient(arc, stimulus, rise, grid.slews_ns[i], grid.loads_pf[j]);
+                Transient t = arc_transient(arc, stimulus, rise, grid.slews_ns[i], grid.loads_pf[j]);
                 t.key = "t" + std::to_string(job.transients.size());
                 sweep.keys.back().push_back(t.key);
                 job.transients.push_back(t);
@@ -523,7 +523,7 @@ CharResult characterise(const CharOptions& options) {
                     for (const auto& stimulus : stimuli) {
                         plan.keys.emplace_back();
                         for (auto [i, j] : screening_points) {
-                            Transient t = edge_transient(arc, stimulus, rise, grid.slews_ns[i], grid.loads_pf[j]);
+                            Transient t = arc_transient(arc, stimulus, rise, grid.slews_ns[i], grid.loads_pf[j]);
                             t.key = "t" + std::to_string(screen.transients.size());
                             plan.keys.back().push_back(t.key);
                             screen.transients.push_back(t);
@@ -549,15 +549,8 @@ CharResult characterise(const CharOptions& options) {
                 for (bool rise : {true, false})
                     for (const auto& stimulus : rise ? arc.rise : arc.fall)
                         for (double slew : grid.slews_ns) {
-                            Transient t;
-                            t.quantity = Quantity::Disable;
+                            Transient t = arc_transient(arc, stimulus, rise, slew, 0);
                             t.key = "t" + std::to_string(disable.transients.size());
-                            t.pin = arc.pin;
-                            t.start = stimulus.side;
-                            t.start[arc.pin] = !stimulus.input_rises;
-                            t.rises = stimulus.input_rises;
-                            t.slew_ns = slew;
-                            t.y_rises = rise;
                             disable.transients.push_back(t);
                         }
             }
