@@ -171,6 +171,20 @@ class Table:
         high = next_row[j] + u * (next_row[j + 1] - next_row[j]) if u else next_row[j]
         return low + t * (high - low)
 
+    def point(self, slew, load):
+        """The value at SLEW and LOAD, each of which must be a value of its index."""
+        if self.slews is None:
+            return self.values[0][0]
+        row = self.values[index_of(self.slews, slew, "slew", self.where)]
+        return row[index_of(self.loads, load, "load", self.where)]
+
+
+def index_of(index, value, quantity, where):
+    for k, point in enumerate(index):
+        if math.isclose(point, value, rel_tol=1e-6):
+            return k
+    raise LibertyError(f"{where}: no {quantity} {value:g} in the index ({', '.join(f'{p:g}' for p in index)})")
+
 
 def position(index, value, quantity, where):
     """The index i and the fraction t such that value lies between index[i] and index[i + 1]."""
@@ -227,6 +241,53 @@ class Library:
             raise LibertyError(f"{self.path}: no cell {name}")
         return self.cells[name]
 
+    def pin(self, cell, name):
+        pins = [pin for pin in self.cell(cell).children("pin") if pin.name() == name]
+        if not pins:
+            raise LibertyError(f"{self.path}: cell {cell} has no pin {name}")
+        if len(pins) > 1:
+            raise LibertyError(f"{self.path}:{pins[1].line}: cell {cell} has pin {name} twice")
+        return pins[0]
+
+    def pin_attribute(self, cell, pin, attribute):
+        group = self.pin(cell, pin)
+        value = group.get(attribute)
+        if value is None:
+            raise LibertyError(f"{self.path}:{group.line}: pin {pin} of cell {cell} has no {attribute}")
+        return value
+
+    def pin_number(self, cell, pin, attribute):
+        return self.number(self.pin(cell, pin), attribute, f"pin {pin} of cell {cell}")
+
+    def arc(self, kind, cell, pin, related_pin, when=None, timing_type=None):
+        """The one timing or internal_power group (KIND) of PIN of CELL from RELATED_PIN, and its name.
+
+        A WHEN of None asks for the group without a when. TIMING_TYPE is for timing groups, where a
+        missing one is combinational.
+        """
+        name = f"{kind} of cell {cell} from {related_pin} to {pin}"
+        if kind == "timing":
+            timing_type = timing_type or "combinational"
+            name += f" {timing_type}"
+        elif timing_type is not None:
+            raise LibertyError(f"{self.path}: {kind} groups have no timing_type")
+        if when is not None:
+            name += f" when {when}"
+        groups = [group for group in self.pin(cell, pin).children(kind)
+                  if related_pin in related_pins(group) and plain(group.get("when")) == plain(when)
+                  and (kind != "timing" or (group.get("timing_type") or "combinational") == timing_type)]
+        if len(groups) != 1:
+            raise LibertyError(f"{self.path}: {len(groups)} groups of {name}")
+        return groups[0], name
+
+    def arc_table(self, kind, table, cell, pin, related_pin, when=None, timing_type=None):
+        """The TABLE (cell_rise, rise_power and so on) of the group that arc() finds."""
+        group, name = self.arc(kind, cell, pin, related_pin, when, timing_type)
+        tables = group.children(table)
+        if len(tables) != 1:
+            raise LibertyError(f"{self.path}:{group.line}: {len(tables)} groups of {table} in {name}")
+        return self.table(tables[0], name)
+
     def number(self, group, attribute, where):
         value = group.get(attribute)
         if value is None:
@@ -236,12 +297,13 @@ class Library:
     def table(self, group, where):
         """The table of a cell_rise, rise_power or similar group."""
         where = f"{self.path}:{group.line}: {group.kind} of {where}"
-        rows = numbers(group.get("values") or [], where)
+        rows = [numbers([text], where) for text in group.get("values") or []]
+        lengths = [len(row) for row in rows]
         template_name = group.name()
         if template_name == "scalar":
-            if len(rows) != 1:
-                raise LibertyError(f"{where}: a scalar table holds {len(rows)} values")
-            return Table(None, None, [rows], where)
+            if sum(lengths) != 1:
+                raise LibertyError(f"{where}: a scalar table holds {sum(lengths)} values")
+            return Table(None, None, rows, where)
         template = self.templates.get(template_name)
         if template is None:
             raise LibertyError(f"{where}: no template {template_name}")
@@ -254,18 +316,16 @@ class Library:
         indices = [numbers(index, where) for index in indices]
         if not rows:
             raise LibertyError(f"{where}: the table has no values")
-        if len(rows) != len(indices[0]) * len(indices[1]):
-            raise LibertyError(f"{where}: {len(rows)} values for a table of "
-                               f"{len(indices[0])} by {len(indices[1])}")
+        if lengths != [len(indices[1])] * len(indices[0]):
+            raise LibertyError(f"{where}: {sum(lengths)} values in rows of {', '.join(map(str, lengths))} "
+                               f"for a table of {len(indices[0])} by {len(indices[1])}")
         for index in indices:
             if any(b <= a for a, b in zip(index, index[1:])):
                 raise LibertyError(f"{where}: an index does not rise")
-        columns = len(indices[1])
-        values = [rows[k:k + columns] for k in range(0, len(rows), columns)]
         if variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
-            return Table(indices[0], indices[1], values, where)
+            return Table(indices[0], indices[1], rows, where)
         if variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
-            transposed = [list(column) for column in zip(*values)]
+            transposed = [list(column) for column in zip(*rows)]
             return Table(indices[1], indices[0], transposed, where)
         raise LibertyError(f"{where}: template {template_name} is over {variables[0]} and {variables[1]}, "
                            "and we read only tables over slew and load")
@@ -275,6 +335,15 @@ class Library:
         if value is None:
             return None
         return value.replace("$Revision:", "").strip(" $")
+
+
+def related_pins(group):
+    return (group.get("related_pin") or "").split()
+
+
+def plain(expression):
+    """EXPRESSION without white space, so that two conditions compare as text."""
+    return None if expression is None else re.sub(r"\s+", "", expression)
 
 
 def numbers(texts, where):

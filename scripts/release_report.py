@@ -14,7 +14,7 @@ from collections import namedtuple
 
 from cells_report import KIT_CELLS, ReportError, cell_size_nm, sites
 from lef_text import LefError
-from liberty_text import LibertyError, read_liberty
+from liberty_text import LibertyError, read_liberty, related_pins
 
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -52,21 +52,10 @@ class ValuesError(ReportError):
 
 # arcs of a Liberty cell
 
-def output_pin(library, cell, pins):
-    for pin in library.cell(cell).children("pin"):
-        if pin.name() == pins.output:
-            return pin
-    raise LibertyError(f"{library.path}: cell {cell} has no pin {pins.output}")
-
-
-def related_pins(group):
-    return (group.get("related_pin") or "").split()
-
-
 def timing_groups(library, cell, pins, arc):
     """The timing groups of the data arc or the select arc (S to Y, or the enable of EN to Y)."""
     groups = []
-    for timing in output_pin(library, cell, pins).children("timing"):
+    for timing in library.pin(cell, pins.output).children("timing"):
         timing_type = timing.get("timing_type") or "combinational"
         for pin in related_pins(timing):
             if arc == "data":
@@ -105,7 +94,7 @@ def slowest_delay(library, cell, pins, arc, slew, load):
 
 
 def largest_energy(library, cell, pins, slew, load):
-    groups = [(pin, power) for power in output_pin(library, cell, pins).children("internal_power")
+    groups = [(pin, power) for power in library.pin(cell, pins.output).children("internal_power")
               for pin in related_pins(power) if pin in pins.data]
     if not groups:
         raise LibertyError(f"{library.path}: cell {cell} has no internal_power of its data arc")

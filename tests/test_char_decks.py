@@ -24,7 +24,12 @@ DELAY_ABSOLUTE = 2e-12
 CAPACITANCE_RELATIVE = 0.05
 
 sys.path.insert(0, str(SOURCE / "scripts"))
-import liberty  # noqa: E402
+from liberty_text import LibertyError, plain, read_liberty  # noqa: E402
+
+# liberty_text reads only libraries in ns and pF
+Unit = collections.namedtuple("Unit", "name scale digits")
+NS = Unit("ns", 1e-9, 5)
+PF = Unit("pF", 1e-12, 6)
 
 # Each edge of an arc lists the deck states that may give it. The table keeps the slowest.
 Arc = collections.namedtuple("Arc", "deck cell related_pin timing_type when rise_states fall_states")
@@ -149,27 +154,32 @@ def agrees(measured, table, relative, absolute=0.0):
     return difference <= relative * abs(measured) or difference <= absolute
 
 
+def compare_point(report, pair, state, measured, lookup, unit, relative, absolute=0.0):
+    """Appends a line for PAIR to REPORT and returns whether MEASURED agrees with the Liberty value from LOOKUP."""
+    deck = f"deck {measured / unit.scale:.{unit.digits}f} {unit.name} ({state})"
+    try:
+        value = lookup() * unit.scale
+    except LibertyError as error:
+        report.append(f"{pair}: {deck}, {error} FAIL")
+        return False
+    good = agrees(measured, value, relative, absolute)
+    report.append(f"{pair}: {deck}, Liberty {value / unit.scale:.{unit.digits}f} {unit.name}, "
+                  f"{(value - measured) / measured * 100:+.1f}% {'ok' if good else 'FAIL'}")
+    return good
+
+
 def compare_arc(library, arc, report):
     """Appends a line for every pair of ARC to REPORT and returns whether each agrees within 3% or 2 ps."""
     slew, load = deck_point(arc.deck)
-    time_unit = liberty.unit(library, "time_unit")
     when = f" when {arc.when}" if arc.when else ""
     outcomes = []
     for edge, tables in TABLES.items():
         delay, transition, state = slowest(arc, edge)
         for table, measured in zip(tables, (delay, transition)):
             pair = f"{arc.cell} {arc.related_pin} to Y {arc.timing_type}{when} {table} at {slew:g} ns, {load:g} pF"
-            try:
-                value = liberty.table_value(library, arc.cell, "Y", arc.related_pin, arc.timing_type, arc.when,
-                                            table, slew, load) * time_unit
-            except liberty.LibertyError as error:
-                report.append(f"{pair}: deck {measured * 1e9:.5f} ns ({state}), {error} FAIL")
-                outcomes.append(False)
-                continue
-            good = agrees(measured, value, DELAY_RELATIVE, DELAY_ABSOLUTE)
-            report.append(f"{pair}: deck {measured * 1e9:.5f} ns ({state}), Liberty {value * 1e9:.5f} ns, "
-                          f"{(value - measured) / measured * 100:+.1f}% {'ok' if good else 'FAIL'}")
-            outcomes.append(good)
+            lookup = lambda table=table: library.arc_table("timing", table, arc.cell, "Y", arc.related_pin, arc.when,
+                                                           arc.timing_type).point(slew, load)
+            outcomes.append(compare_point(report, pair, state, measured, lookup, NS, DELAY_RELATIVE, DELAY_ABSOLUTE))
     return outcomes
 
 
@@ -179,8 +189,8 @@ class CompareWithLiberty(unittest.TestCase):
         cls.library, cls.error = None, None
         try:
             # the short name when run from the project root, as ctest does
-            cls.library = liberty.read(LIBERTY if pathlib.Path.cwd() == SOURCE.resolve() else SOURCE / LIBERTY)
-        except liberty.LibertyError as error:
+            cls.library = read_liberty(LIBERTY if pathlib.Path.cwd() == SOURCE.resolve() else SOURCE / LIBERTY)
+        except LibertyError as error:
             cls.error = error
 
     def check_arc(self, name):
@@ -218,83 +228,67 @@ class CompareWithLiberty(unittest.TestCase):
         fall = [values[f"cap_fall_{state}"] for state in CAPACITANCE_STATES]
         expected = {"rise_capacitance": sum(rise) / len(rise), "fall_capacitance": sum(fall) / len(fall),
                     "capacitance": sum(rise + fall) / len(rise + fall)}
-        farads = liberty.unit(self.library, "capacitive_load_unit")
-        report, bad = [], []
+        report = []
         for name, measured in expected.items():
-            value = liberty.pin_number(self.library, "TINV_X1", "Y", name) * farads
-            good = agrees(measured, value, CAPACITANCE_RELATIVE)
-            report.append(f"TINV_X1 Y {name} with EN low: deck {measured * 1e12:.6f} pF, "
-                          f"Liberty {value * 1e12:.6f} pF, {(value - measured) / measured * 100:+.1f}% "
-                          f"{'ok' if good else 'FAIL'}")
-            if not good:
-                bad.append(report[-1])
+            lookup = lambda name=name: self.library.pin_number("TINV_X1", "Y", name)
+            compare_point(report, f"TINV_X1 Y {name} with EN low", "both states of A", measured, lookup, PF,
+                          CAPACITANCE_RELATIVE)
         print("\n".join(report))
+        bad = [line for line in report if line.endswith("FAIL")]
         if bad:
             self.fail("\n".join(bad))
 
     def test_tinv_y_three_state(self):
         if self.error:
             self.fail(str(self.error))
-        self.assertEqual(liberty.plain(liberty.pin_attribute(self.library, "TINV_X1", "Y", "three_state")), "!EN")
+        self.assertEqual(plain(self.library.pin_attribute("TINV_X1", "Y", "three_state")), "!EN")
 
 
 class ReaderCases(unittest.TestCase):
     def assert_error(self, call, *texts):
-        with self.assertRaises(liberty.LibertyError) as caught:
+        with self.assertRaises(LibertyError) as caught:
             call()
         for text in texts:
             self.assertIn(text, str(caught.exception))
 
-    def test_missing_file(self):
-        self.assert_error(lambda: liberty.read(CASES / "missing.lib"), "missing", "missing.lib")
-
     def test_garbled_file(self):
-        self.assert_error(lambda: liberty.read(CASES / "garbled.lib"), "garbled.lib:13", "expected ')'")
+        self.assert_error(lambda: read_liberty(CASES / "garbled.lib"), "garbled.lib:13",
+                          "arguments should be separated by ','")
 
     def test_table_with_a_point_missing(self):
-        library = liberty.read(CASES / "point_missing.lib")
-        self.assert_error(lambda: liberty.table_value(library, "MUX2I_X1", "Y", "D0", "combinational", "!S",
-                                                      "cell_rise", 0.0966, 0.039),
-                          "point_missing.lib", "cell_rise", "rows of 3, 2, 3 values")
+        library = read_liberty(CASES / "point_missing.lib")
+        self.assert_error(lambda: library.arc_table("timing", "cell_rise", "MUX2I_X1", "Y", "D0", "!S",
+                                                    "combinational").point(0.0966, 0.039),
+                          "point_missing.lib", "cell_rise", "8 values in rows of 3, 2, 3 for a table of 3 by 3")
 
     def test_slew_missing_from_the_index(self):
-        library = liberty.read(CASES / "point_missing.lib")
-        self.assert_error(lambda: liberty.table_value(library, "MUX2I_X1", "Y", "D0", "combinational", "!S",
-                                                      "cell_fall", 0.174, 0.039),
+        library = read_liberty(CASES / "point_missing.lib")
+        self.assert_error(lambda: library.arc_table("timing", "cell_fall", "MUX2I_X1", "Y", "D0", "!S",
+                                                    "combinational").point(0.174, 0.039),
                           "point_missing.lib", "cell_fall", "no slew 0.174")
 
     def test_missing_group(self):
-        library = liberty.read(CASES / "swapped_edge.lib")
-        self.assert_error(lambda: liberty.table_value(library, "MUX2I_X1", "Y", "S", "combinational", "!D0&D1",
-                                                      "cell_rise", 0.174, 0.039),
-                          "swapped_edge.lib", "0 groups of timing of MUX2I_X1 S to Y")
-        self.assert_error(lambda: liberty.table_value(library, "MUX2I_X1", "Y", "D1", "combinational", "S",
-                                                      "rise_transition", 0.174, 0.039),
+        library = read_liberty(CASES / "swapped_edge.lib")
+        self.assert_error(lambda: library.arc_table("timing", "cell_rise", "MUX2I_X1", "Y", "S", "!D0&D1",
+                                                    "combinational"),
+                          "swapped_edge.lib", "0 groups of timing of cell MUX2I_X1 from S to Y")
+        self.assert_error(lambda: library.arc_table("timing", "rise_transition", "MUX2I_X1", "Y", "D1", "S",
+                                                    "combinational"),
                           "swapped_edge.lib", "0 groups of rise_transition")
-        self.assert_error(lambda: liberty.pin_number(library, "TINV_X1", "Y", "capacitance"),
-                          "swapped_edge.lib", "0 groups of cell TINV_X1")
+        self.assert_error(lambda: library.pin_number("TINV_X1", "Y", "capacitance"),
+                          "swapped_edge.lib", "no cell TINV_X1")
 
     def test_swapped_edge_does_not_match(self):
-        library = liberty.read(CASES / "swapped_edge.lib")
+        library = read_liberty(CASES / "swapped_edge.lib")
         arc = ARCS["mux2i_d0"]
-        self.assertAlmostEqual(liberty.table_value(library, "MUX2I_X1", "Y", "D0", "combinational", "!S",
-                                                   "cell_rise", 0.174, 0.039), 0.2566)
-        self.assertAlmostEqual(liberty.table_value(library, "MUX2I_X1", "Y", "D1", "combinational", "S",
-                                                   "cell_rise", 0.174, 0.039), 0.3216)
+        self.assertAlmostEqual(library.arc_table("timing", "cell_rise", "MUX2I_X1", "Y", "D0", "!S",
+                                                 "combinational").point(0.174, 0.039), 0.2566)
+        self.assertAlmostEqual(library.arc_table("timing", "cell_rise", "MUX2I_X1", "Y", "D1", "S",
+                                                 "combinational").point(0.174, 0.039), 0.3216)
         report = []
         outcomes = compare_arc(library, arc, report)
         print("\n".join(report))
         self.assertEqual(outcomes, [False] * 4)
-
-    def test_kit_liberty(self):
-        kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
-            "sg13g2_stdcell_typ_1p20V_25C.lib"
-        library = liberty.read(kit)
-        self.assertEqual(liberty.unit(library, "time_unit"), 1e-9)
-        self.assertEqual(liberty.unit(library, "capacitive_load_unit"), 1e-12)
-        self.assertEqual(liberty.table_value(library, "sg13g2_einvn_2", "Z", "TE_B", "three_state_enable_rise", None,
-                                             "cell_rise", 0.174, 0.0825638), 0.318195)
-        self.assertEqual(liberty.pin_attribute(library, "sg13g2_einvn_2", "Z", "three_state"), "TE_B")
 
 
 class DeckRuns(unittest.TestCase):

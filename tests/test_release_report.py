@@ -17,7 +17,7 @@ COMMIT = "0123456789abcdef0123456789abcdef01234567"
 
 sys.path.insert(0, os.path.join(REPOSITORY, "scripts"))
 import release_report  # noqa: E402
-from liberty_text import read_liberty  # noqa: E402
+from liberty_text import LibertyError, read_liberty  # noqa: E402
 
 # The header of the values file that signoff's spec check wrote, read from a run without skew bench.
 # We assume that row is the name of a row of the specification, where is the corner, and netlist names
@@ -253,6 +253,9 @@ class ReleaseReportTest(unittest.TestCase):
 
     def test_missing_liberty(self):
         missing = os.path.join(self.folder.name, "ixsel_ss.lib")
+        with self.assertRaises(LibertyError) as caught:
+            read_liberty(missing)
+        self.assertIn(f"{missing}: cannot read the Liberty file", str(caught.exception))
         self.assert_fails_naming(self.run_report(lib_ss=missing), missing, "cannot read the Liberty file")
 
     def test_truncated_liberty(self):
@@ -282,7 +285,8 @@ class ReleaseReportTest(unittest.TestCase):
 
     def test_liberty_table_of_wrong_size(self):
         lib = self.variant(case("ixsel_tt.lib"), '"0.05155, 0.15268, ', '"0.15268, ')
-        self.assert_fails_naming(self.run_report(lib_tt=lib), lib, "48 values for a table of 7 by 7")
+        self.assert_fails_naming(self.run_report(lib_tt=lib), lib,
+                                 "48 values in rows of 6, 7, 7, 7, 7, 7, 7 for a table of 7 by 7")
 
     def test_missing_values(self):
         missing = os.path.join(self.folder.name, "values.csv")
@@ -331,6 +335,13 @@ class ReleaseReportTest(unittest.TestCase):
         table = library.table(timing.children("cell_rise")[0], "sg13g2_mux2_1")
         self.assertEqual(table.at(0.0186, 0.001), 0.0777625)
         self.assertEqual(table.at(0.3294, 0.0648), 0.35909)
+
+        # the look-ups that the deck comparisons use
+        self.assertEqual(library.root.get("time_unit"), "1ns")
+        self.assertEqual(library.root.get("capacitive_load_unit"), ["1", "pf"])
+        self.assertEqual(library.arc_table("timing", "cell_rise", "sg13g2_einvn_2", "Z", "TE_B", None,
+                                           "three_state_enable_rise").point(0.174, 0.0825638), 0.318195)
+        self.assertEqual(library.pin_attribute("sg13g2_einvn_2", "Z", "three_state"), "TE_B")
 
     def test_report_with_kit_views(self):
         pdk_root = os.environ.get("PDK_ROOT")

@@ -1,6 +1,8 @@
 /* cell_rise lacks the value at slew 0.174 ns and load 0.0648 pF, cell_fall has no slew 0.174 ns */
 library (point_missing) {
   time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1pW";
   capacitive_load_unit (1,pf);
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;

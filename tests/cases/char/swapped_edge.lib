@@ -2,6 +2,8 @@
    0.039 pF of each rise table is the fall value of the deck mux2i_d0.sp, and the other way round */
 library (swapped_edge) {
   time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1pW";
   capacitive_load_unit (1,pf);
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
