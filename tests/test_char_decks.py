@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Times one table point of every arc kind with the decks in tests/cases/char and compares it with the tt Liberty."""
+"""Times one table point of every arc kind with the decks in tests/cases/char and compares it with the tt Liberty,
+and the energy of one arc at the top load with the ss Liberty."""
 
 import collections
 import concurrent.futures
@@ -13,26 +14,32 @@ import unittest
 
 SOURCE = pathlib.Path(os.environ.get("IXSEL_SOURCE_DIR", pathlib.Path(__file__).resolve().parent.parent))
 CASES = SOURCE / "tests" / "cases" / "char"
-RUNS = SOURCE / "build" / "char_decks" / "tt"
-LIBERTY = "build/lib/ixsel_tt.lib"
-MODELS = "mos_tt"
-VDD = 1.2
-TEMPERATURE = 25
+RUNS = SOURCE / "build" / "char_decks"
+
+Corner = collections.namedtuple("Corner", "liberty models vdd temperature")
+CORNERS = {
+    "tt": Corner("build/lib/ixsel_tt.lib", "mos_tt", 1.2, 25),
+    "ss": Corner("build/lib/ixsel_ss.lib", "mos_ss", 1.08, 125),
+}
 
 DELAY_RELATIVE = 0.03
 DELAY_ABSOLUTE = 2e-12
 CAPACITANCE_RELATIVE = 0.05
+ENERGY_RELATIVE = 0.10
+SETTLED_SHARE = 0.001
 
 sys.path.insert(0, str(SOURCE / "scripts"))
 from liberty_text import LibertyError, plain, read_liberty  # noqa: E402
 
-# liberty_text reads only libraries in ns and pF
+# liberty_text reads only libraries in ns, pF and V, so energies are in pJ
 Unit = collections.namedtuple("Unit", "name scale digits")
 NS = Unit("ns", 1e-9, 5)
 PF = Unit("pF", 1e-12, 6)
+PJ = Unit("pJ", 1e-12, 7)
 
 # Each edge of an arc lists the deck states that may give it. The table keeps the slowest.
-Arc = collections.namedtuple("Arc", "deck cell related_pin timing_type when rise_states fall_states")
+Arc = collections.namedtuple("Arc", "deck cell related_pin timing_type when rise_states fall_states corner",
+                             defaults=("tt",))
 ARCS = {
     "mux2i_d0": Arc("mux2i_d0.sp", "MUX2I_X1", "D0", "combinational", "!S", ("d1lo", "d1hi"), ("d1lo", "d1hi")),
     "mux2i_s_d0lo": Arc("mux2i_s.sp", "MUX2I_X1", "S", "combinational", "!D0&D1", ("d0lo",), ("d0lo",)),
@@ -44,6 +51,9 @@ ARCS = {
 CAPACITANCE_DECK = "tinv_y_cap.sp"
 CAPACITANCE_STATES = ("alo", "ahi")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+ENERGY_ARC = Arc("mux2i_d0_energy.sp", "MUX2I_X1", "D0", "combinational", "!S", ("d1lo", "d1hi"), ("d1lo", "d1hi"),
+                 "ss")
+ENERGY_NAMES = ("delay", "charge", "y", "leak_before", "leak_after")
 
 MEASUREMENT = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -57,20 +67,31 @@ def expected_names(deck):
                     names.update((f"delay_{edge}_{state}", f"slew_{edge}_{state}"))
     if deck == CAPACITANCE_DECK:
         names.update(f"cap_{edge}_{state}" for edge in TABLES for state in CAPACITANCE_STATES)
+    if deck == ENERGY_ARC.deck:
+        names.update(f"{name}_{edge}_{state}" for name in ENERGY_NAMES for edge in TABLES
+                     for state in getattr(ENERGY_ARC, f"{edge}_states"))
     return names
+
+
+def deck_parameters(deck, *names):
+    """The values in s or F of NAMES, which the deck's .param lines give in n or p."""
+    text = (CASES / deck).read_text(encoding="utf-8")
+    values = []
+    for name in names:
+        match = re.search(rf"^\.param\s.*\b{name}=([0-9.]+)([np])\b", text, re.M)
+        if match is None:
+            raise AssertionError(f"{deck}: no .param line with {name}=...n or {name}=...p")
+        values.append(float(match.group(1)) * {"n": 1e-9, "p": 1e-12}[match.group(2)])
+    return values
 
 
 def deck_point(deck):
     """The slew in ns and the load in pF that the deck's .param line sets."""
-    text = (CASES / deck).read_text(encoding="utf-8")
-    slew = re.search(r"^\.param\s.*\bslew=([0-9.]+)n\b", text, re.M)
-    load = re.search(r"^\.param\s.*\bload=([0-9.]+)p\b", text, re.M)
-    if slew is None or load is None:
-        raise AssertionError(f"{deck}: no .param line with slew=...n and load=...p")
-    return float(slew.group(1)), float(load.group(1))
+    slew, load = deck_parameters(deck, "slew", "load")
+    return round(slew / NS.scale, 9), round(load / PF.scale, 9)
 
 
-def write_run_folder(deck, folder):
+def write_run_folder(deck, folder, corner):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise AssertionError("PDK_ROOT is not set")
@@ -89,18 +110,18 @@ def write_run_folder(deck, folder):
     includes = "".join(f".include '{netlist}'\n" for netlist in netlists)
     (folder / "header.sp").write_text(
         "* written by tests/test_char_decks.py\n"
-        f".lib '{ngspice_folder / 'models' / 'cornerMOSlv.lib'}' {MODELS}\n"
-        f"{includes}.param vdd={VDD}\n.temp {TEMPERATURE}\n", encoding="utf-8")
+        f".lib '{ngspice_folder / 'models' / 'cornerMOSlv.lib'}' {CORNERS[corner].models}\n"
+        f"{includes}.param vdd={CORNERS[corner].vdd}\n.temp {CORNERS[corner].temperature}\n", encoding="utf-8")
     shutil.copy(CASES / deck, folder / deck)
 
 
-def run_deck(deck, names):
-    """{measurement: value in s or F} of a batch run of DECK in its own folder under build/, holding all NAMES."""
+def run_deck(deck, names, corner="tt"):
+    """{measurement: value in SI units} of a batch run of DECK in its own folder under build/, holding all NAMES."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise AssertionError("ngspice is not on PATH")
-    folder = RUNS / pathlib.Path(deck).stem
-    write_run_folder(deck, folder)
+    folder = RUNS / corner / pathlib.Path(deck).stem
+    write_run_folder(deck, folder, corner)
     with open(folder / "ngspice.out", "w", encoding="utf-8") as log:
         result = subprocess.run([ngspice, "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 check=False)
@@ -125,10 +146,12 @@ RESULTS = {}
 
 
 def setUpModule():
-    decks = sorted({arc.deck for arc in ARCS.values()} | {CAPACITANCE_DECK})
+    decks = {arc.deck: arc.corner for arc in [*ARCS.values(), ENERGY_ARC]}
+    decks[CAPACITANCE_DECK] = "tt"
     workers = min(len(os.sched_getaffinity(0)), len(decks))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {deck: pool.submit(run_deck, deck, expected_names(deck)) for deck in decks}
+        futures = {deck: pool.submit(run_deck, deck, expected_names(deck), corner)
+                   for deck, corner in sorted(decks.items())}
     for deck, future in futures.items():
         try:
             RESULTS[deck] = future.result()
@@ -142,16 +165,42 @@ def results(deck):
     return RESULTS[deck]
 
 
+def slowest_state(values, arc, edge):
+    return max(getattr(arc, f"{edge}_states"), key=lambda state: values[f"delay_{edge}_{state}"])
+
+
 def slowest(arc, edge):
     """(delay, slew, state) of the slowest state of ARC for an edge of Y, in s."""
     values = results(arc.deck)
-    state = max(getattr(arc, f"{edge}_states"), key=lambda s: values[f"delay_{edge}_{s}"])
+    state = slowest_state(values, arc, edge)
     return values[f"delay_{edge}_{state}"], values[f"slew_{edge}_{state}"], state
 
 
 def agrees(measured, table, relative, absolute=0.0):
     difference = abs(measured - table)
     return difference <= relative * abs(measured) or difference <= absolute
+
+
+def settled(y_end, edge, vdd):
+    rail = vdd if edge == "rise" else 0.0
+    return abs(y_end - rail) <= SETTLED_SHARE * vdd
+
+
+def energy(arc, values, edge, state):
+    """The internal energy in J of an edge of Y in one state of the energy deck of ARC.
+
+    This is the energy that the VDD source delivered up to the stop time, less the VDD leakage of the
+    state before the input's 50% time and of the state after it, less C*VDD*V(Y at the stop time)
+    when Y rises.
+    """
+    slew, load, start, stop = deck_parameters(arc.deck, "slew", "load", "start", "stop")
+    vdd = CORNERS[arc.corner].vdd
+    middle = start + slew / 0.6 / 2
+    supply = -vdd * values[f"charge_{edge}_{state}"]
+    leakage = vdd * (values[f"leak_before_{edge}_{state}"] * middle
+                     + values[f"leak_after_{edge}_{state}"] * (stop - middle))
+    load_charge = load * vdd * values[f"y_{edge}_{state}"] if edge == "rise" else 0.0
+    return supply - leakage - load_charge
 
 
 def compare_point(report, pair, state, measured, lookup, unit, relative, absolute=0.0):
@@ -183,15 +232,49 @@ def compare_arc(library, arc, report):
     return outcomes
 
 
+def compare_energy(library, arc, values, report):
+    """Appends a line for each edge of Y to REPORT and returns whether each agrees within 10%.
+
+    Each edge takes the slowest state, as the Liberty does, and fails when Y has not settled.
+    """
+    slew, load = deck_point(arc.deck)
+    vdd = CORNERS[arc.corner].vdd
+    outcomes = []
+    for edge in TABLES:
+        state = slowest_state(values, arc, edge)
+        table = f"{edge}_power"
+        pair = f"{arc.cell} {arc.related_pin} to Y when {arc.when} {table} at {arc.corner}, {slew:g} ns, {load:g} pF"
+        others = ", ".join(f"{energy(arc, values, edge, other) / PJ.scale:.{PJ.digits}f} pJ ({other})"
+                           for other in getattr(arc, f"{edge}_states") if other != state)
+        if others:
+            report.append(f"{pair}: other states {others}")
+        y_end = values[f"y_{edge}_{state}"]
+        if not settled(y_end, edge, vdd):
+            report.append(f"{pair}: Y ends at {y_end:.6f} V ({state}), more than {SETTLED_SHARE:.1%} of VDD "
+                          "from its rail FAIL")
+            outcomes.append(False)
+            continue
+        lookup = lambda table=table: library.arc_table("internal_power", table, arc.cell, "Y", arc.related_pin,
+                                                       arc.when).point(slew, load)
+        outcomes.append(compare_point(report, pair, state, energy(arc, values, edge, state), lookup, PJ,
+                                      ENERGY_RELATIVE))
+    return outcomes
+
+
+def read_corner_liberty(corner):
+    """(library, None) of the Liberty of CORNER, or (None, error)."""
+    path = CORNERS[corner].liberty
+    try:
+        # the short name when run from the project root, as ctest does
+        return read_liberty(path if pathlib.Path.cwd() == SOURCE.resolve() else SOURCE / path), None
+    except LibertyError as error:
+        return None, error
+
+
 class CompareWithLiberty(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.library, cls.error = None, None
-        try:
-            # the short name when run from the project root, as ctest does
-            cls.library = read_liberty(LIBERTY if pathlib.Path.cwd() == SOURCE.resolve() else SOURCE / LIBERTY)
-        except LibertyError as error:
-            cls.error = error
+        cls.library, cls.error = read_corner_liberty("tt")
 
     def check_arc(self, name):
         if self.error:
@@ -244,6 +327,21 @@ class CompareWithLiberty(unittest.TestCase):
         self.assertEqual(plain(self.library.pin_attribute("TINV_X1", "Y", "three_state")), "!EN")
 
 
+class EnergyAtTopLoad(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.library, cls.error = read_corner_liberty("ss")
+
+    def test_mux2i_d0(self):
+        if self.error:
+            self.fail(str(self.error))
+        report = []
+        outcomes = compare_energy(self.library, ENERGY_ARC, results(ENERGY_ARC.deck), report)
+        print("\n".join(report))
+        if not all(outcomes):
+            self.fail("\n".join(line for line in report if line.endswith("FAIL")))
+
+
 class ReaderCases(unittest.TestCase):
     def assert_error(self, call, *texts):
         with self.assertRaises(LibertyError) as caught:
@@ -291,6 +389,33 @@ class ReaderCases(unittest.TestCase):
         self.assertEqual(outcomes, [False] * 4)
 
 
+class EnergyCases(unittest.TestCase):
+    def compare(self, name, values=None):
+        report = []
+        outcomes = compare_energy(read_liberty(CASES / name), ENERGY_ARC, values or results(ENERGY_ARC.deck), report)
+        print("\n".join(report))
+        return outcomes
+
+    def test_swapped_edges_do_not_match(self):
+        self.assertEqual(self.compare("swapped_energy.lib"), [False, False])
+
+    def test_twice_the_energy_does_not_match(self):
+        self.assertEqual(self.compare("doubled_energy.lib"), [False, False])
+
+    def test_unsettled_output_fails(self):
+        values = dict(results(ENERGY_ARC.deck))
+        vdd = CORNERS[ENERGY_ARC.corner].vdd
+        for state in ENERGY_ARC.rise_states:
+            values[f"y_rise_{state}"] = vdd * (1 - 1.1 * SETTLED_SHARE)
+        for state in ENERGY_ARC.fall_states:
+            values[f"y_fall_{state}"] = vdd * 1.1 * SETTLED_SHARE
+        library, error = read_corner_liberty("ss")
+        self.assertIsNone(error)
+        report = []
+        self.assertEqual(compare_energy(library, ENERGY_ARC, values, report), [False, False])
+        self.assertIn("more than 0.1% of VDD from its rail FAIL", report[-1])
+
+
 class DeckRuns(unittest.TestCase):
     def test_measurement_that_fails(self):
         with self.assertRaises(AssertionError) as caught:
@@ -319,6 +444,20 @@ class Tolerances(unittest.TestCase):
     def test_capacitance_limit(self):
         self.assertTrue(agrees(2.000e-15, 2.099e-15, CAPACITANCE_RELATIVE))
         self.assertFalse(agrees(2.000e-15, 2.101e-15, CAPACITANCE_RELATIVE))
+
+    def test_energy_limit(self):
+        self.assertTrue(agrees(5.00e-15, 5.49e-15, ENERGY_RELATIVE))
+        self.assertFalse(agrees(5.00e-15, 5.51e-15, ENERGY_RELATIVE))
+        self.assertTrue(agrees(5.00e-15, 4.51e-15, ENERGY_RELATIVE))
+        self.assertFalse(agrees(5.00e-15, 4.49e-15, ENERGY_RELATIVE))
+        self.assertFalse(agrees(5.00e-15, 10.0e-15, ENERGY_RELATIVE))
+        self.assertFalse(agrees(5.00e-15, 2.50e-15, ENERGY_RELATIVE))
+
+    def test_settled_limit(self):
+        self.assertTrue(settled(1.08 - 0.00107, "rise", 1.08))
+        self.assertFalse(settled(1.08 - 0.00109, "rise", 1.08))
+        self.assertTrue(settled(0.00107, "fall", 1.08))
+        self.assertFalse(settled(0.00109, "fall", 1.08))
 
 
 if __name__ == "__main__":
