@@ -6,9 +6,9 @@ import decimal
 import os
 import shlex
 import sys
-import tomllib
 
 from lef_text import LefError, block_end, lef_tokens
+from text_files import read_toml, write_text
 
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -93,13 +93,7 @@ def sites(width_nm):
 
 
 def library_cells(config):
-    try:
-        with open(config, "rb") as handle:
-            settings = tomllib.load(handle)
-    except OSError as error:
-        raise ReportError(f"{config}: cannot read the configuration ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ReportError(f"{config}: {error}") from None
+    settings = read_toml(config, ReportError, "configuration")
     cells = settings.get("library", {}).get("cells")
     if not cells:
         raise ReportError(f"{config}: [library] has no cells")
@@ -161,11 +155,7 @@ def main(argv):
         print(f"cells_report: {error}", file=sys.stderr)
         return 1
 
-    folder = os.path.dirname(args.output)
-    if folder:
-        os.makedirs(folder, exist_ok=True)
-    with open(args.output, "w", encoding="utf-8") as output:
-        output.write(text)
+    write_text(args.output, text)
     return 0
 
 

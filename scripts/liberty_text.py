@@ -4,6 +4,8 @@ import bisect
 import math
 import re
 
+from text_files import finite_number, read_text
+
 
 class LibertyError(Exception):
     pass
@@ -141,13 +143,7 @@ def unquote(token):
 
 
 def read_liberty(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read the Liberty file ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise LibertyError(f"{path}: not a text Liberty file") from None
+    text = read_text(path, LibertyError, "Liberty file")
     return Library(Parser(text, path).library(), path)
 
 
@@ -352,10 +348,7 @@ def numbers(texts, where):
 
 
 def to_number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise LibertyError(f"{where}: {text!r} is no number") from None
-    if not math.isfinite(value):
+    value = finite_number(text)
+    if value is None:
         raise LibertyError(f"{where}: {text!r} is no finite number")
     return value

@@ -3,18 +3,17 @@
 
 import argparse
 import csv
-import math
 import os
 import re
 import shlex
 import subprocess
 import sys
-import tomllib
 from collections import namedtuple
 
 from cells_report import KIT_CELLS, ReportError, cell_size_nm, sites
 from lef_text import LefError
 from liberty_text import LibertyError, read_liberty, related_pins
+from text_files import finite_number, read_toml, write_text
 
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -127,13 +126,7 @@ Measurement = namedtuple("Measurement", "value unit netlist line")
 
 def read_specification(path):
     """The rows of the specification by figure, as {figure: (name, unit)}, and its corners."""
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except OSError as error:
-        raise ReportError(f"{path}: cannot read the specification ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ReportError(f"{path}: {error}") from None
+    limits = read_toml(path, ReportError, "specification")
     try:
         rows = {spec["figure"]: (spec["name"], spec["unit"]) for spec in limits["spec"]}
         corners = [corner["name"] for corner in limits["corner"]]
@@ -190,11 +183,8 @@ def skew(values, path, specification, cell, corner):
     text, given_unit, netlist, line = measurements[0]
     if text == "":
         return None, None, f"{name} at {corner} is empty in {shown(path)}"
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValuesError(f"{path}:{line}: {name} at {corner} is {text!r}, no number") from None
-    if not math.isfinite(value):
+    value = finite_number(text)
+    if value is None:
         raise ValuesError(f"{path}:{line}: {name} at {corner} is {text!r}, no finite number")
     if given_unit != unit:
         raise ValuesError(f"{path}:{line}: {name} at {corner} is in {given_unit!r}, not {unit}")
@@ -402,11 +392,7 @@ def main(argv):
         print(f"release_report: {error}", file=sys.stderr)
         return 1
 
-    folder = os.path.dirname(args.output)
-    if folder:
-        os.makedirs(folder, exist_ok=True)
-    with open(args.output, "w", encoding="utf-8") as output:
-        output.write(text)
+    write_text(args.output, text)
     return 0
 
 

@@ -14,8 +14,10 @@ import re
 import subprocess
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass, field
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+from text_files import read_toml  # noqa: E402
 
 SOURCE = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(SOURCE / "scripts"))
@@ -175,13 +177,7 @@ class Family:
 
 def read_block(path, utilisation=None):
     """The block description, with the target utilisation replaced when one is given."""
-    try:
-        with open(path, "rb") as handle:
-            block = tomllib.load(handle)
-    except OSError as error:
-        raise BlockError(f"{path}: cannot read the block description ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BlockError(f"{path}: {error}") from None
+    block = read_toml(path, BlockError, "block description")
     for key in ("top", "utilisation", "flip_flop", "flip_flops", "clock_buffer", "neighbours", "select_buffer",
                 "enable_gate", "reader", "combiner", "fill", "family"):
         if key not in block:

@@ -298,7 +298,7 @@ class ReleaseReportTest(unittest.TestCase):
 
     def test_values_with_text(self):
         values = self.variant(case("values.csv"), "skew_mux2i_x1,ss,17.25,", "skew_mux2i_x1,ss,fast,")
-        self.assert_fails_naming(self.run_report(values=values), values + ":3", "'fast', no number")
+        self.assert_fails_naming(self.run_report(values=values), values + ":3", "'fast', no finite number")
 
     def test_values_with_short_row(self):
         values = self.variant(case("values.csv"), "skew_mux2i_x1,ss,17.25,ps,extracted", "skew_mux2i_x1,ss,17.25,ps")
