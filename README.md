@@ -106,13 +106,24 @@ release of the library needs an empty list.
 
 ## Build times
 
-The wall times below were measured on 2026-12-20 on fresh clones of commit 291ca3b with an empty
-HOME, running `make` and then `make check`, once with all eight cores of this machine and once under
-`taskset -c 0,1`, where `nproc` gives two workers. `make` includes the venv with z3-solver from PyPI;
-`make check` runs the unit tests, with the routability block and six builds of the release cells, and
-`signoff run` (SIGNOFF OPEN both times).
+The wall times below were measured on 2026-12-20 on fresh clones with an empty HOME, running
+`bash .ci/run`, once with all eight cores of this machine (commit 7ec69a0) and once under
+`taskset -c 0,1` (commit 1a0dd40, which changes only a document), where `nproc` gives two workers.
+`make` includes the venv with z3-solver from PyPI, the cells, their extraction and characterisation.
+`make check` writes the release report, runs the unit tests, with the routability block, six builds of
+the release cells and the decks that check the Liberty and the skew bench, and runs `signoff run`
+(SIGNOFF OPEN both times).
 
 | run | `make` | `make check` |
 | --- | --- | --- |
-| all eight cores | 69 s | 58 s |
-| two cores (`taskset -c 0,1`) | 109 s | 200 s |
+| all eight cores | 81 s | 67 s |
+| two cores (`taskset -c 0,1`) | 148 s | 189 s |
+
+The characterisation within `make` took the times below, from build/reports/characterisation.md of
+the same runs. Each cell needs the same 1601 transients in both runs.
+
+| cell | transients (tt + ss) | CPU s, eight cores | CPU s, two cores |
+| --- | ---: | ---: | ---: |
+| MUX2I_X1 | 554 + 603 | 69.9 | 67.8 |
+| TINV_X1 | 222 + 222 | 17.2 | 16.4 |
+| wall time of `ixsel char` | | 12.7 s (8 workers) | 43.5 s (2 workers) |
