@@ -120,7 +120,7 @@ the release cells and the decks that check the Liberty and the skew bench, and r
 | two cores (`taskset -c 0,1`) | 148 s | 189 s |
 
 The characterisation within `make` took the times below, from build/reports/characterisation.md of
-the same runs. Each cell needs the same 1601 transients in both runs.
+the same runs. Both runs simulate the same 1601 transients.
 
 | cell | transients (tt + ss) | CPU s, eight cores | CPU s, two cores |
 | --- | ---: | ---: | ---: |
