@@ -37,8 +37,12 @@ CELL_NETLISTS := $(foreach cell,$(CELLS),$(EXTRACTED)/$(cell).spice)
 LIBERTY := $(BUILD)/lib/ixsel_tt.lib $(BUILD)/lib/ixsel_ss.lib
 
 SKEW_VALUES := $(BUILD)/signoff/ixsel.sim.skew/spec/values.csv
+BLOCK_WORK := $(BUILD)/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/ser16x4_lane/base
+BLOCK_DONE := $(BLOCK_RESULTS)/6_final.odb
 
-.PHONY: all venv program cells cell-views cell extract liberty liberty-views views report release-report routability check clean FORCE
+.PHONY: all venv program cells cell-views cell extract liberty liberty-views views report release-report block block-flow \
+  routability check clean FORCE
 .DELETE_ON_ERROR:
 
 all: cells liberty report
@@ -107,6 +111,25 @@ release-report: liberty
 	$(PYTHON) scripts/release_report.py $(BUILD)/reports/release1.md --lef-dir $(BUILD)/lef \
 	  --lib-tt $(BUILD)/lib/ixsel_tt.lib --lib-ss $(BUILD)/lib/ixsel_ss.lib --values $(SKEW_VALUES)
 
+# one ser16x4 lane through OpenROAD-flow-scripts, with the built LEF, Liberty and GDS
+block: liberty
+	$(MAKE) --no-print-directory PROGRAM_BUILT=1 block-flow
+
+block-flow: $(BLOCK_DONE)
+
+$(BLOCK_DONE): $(wildcard block/*) $(LIBERTY) $(CELL_DONE)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: export it as the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	@start=$$(date +%s); \
+	echo "make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk ... > $(BLOCK_WORK)/flow.log"; \
+	if ! $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) IXSEL_BUILD=$(CURDIR)/$(BUILD) NUM_CORES=$(WORKERS) \
+	    > $(BLOCK_WORK)/flow.log 2>&1; then tail -n 40 $(BLOCK_WORK)/flow.log; exit 1; fi; \
+	echo "seconds = $$(( $$(date +%s) - start ))" > $(BLOCK_WORK)/flow_time.toml; \
+	echo "cores = $(WORKERS)" >> $(BLOCK_WORK)/flow_time.toml; \
+	cat $(BLOCK_WORK)/flow_time.toml
+
 # committed views and reports from the built ones
 views: cells liberty report release-report
 	mkdir -p cdl lef lib verilog reports
@@ -125,7 +148,7 @@ routability: cells
 	$(PYTHON) tests/routability.py $(BUILD)/lef
 
 # unit tests, sign-off and the pending list
-check: all release-report
+check: all release-report block
 	@status=0; \
 	echo "ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS)"; \
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS) || status=1; \
