@@ -7,18 +7,18 @@ step of the CMOS section in "40–43-Gb/s OC-768 16:1 MUX/CMU Chipset With SFI-5
 unit interval (UI, 0.8 ns at 1.25 Gb/s) each, through its selector and a TBUF whose enable turns the
 lane off. The four lanes use different selectors (MUX4_X2, MUX4_X4, PSEL4_X2 on four phases, and a
 tree of MUX2I), so that the block places every row cell of the library. Until the release 2 cells
-exist, the block is built with its MUX2I tree and TINV legs alone.
+exist, the block is one lane, block/ser16x4_lane.v, with a tree of three MUX2I_X1, TINV_X1 legs in
+its clock trim and a TINV_X1 as its output driver.
 
-This description replaces the two-bit phase count at the bit clock of "ixsel architecture", section
-"Serialiser block". The rules below come from the second review in "Design review findings",
-section "Second review", and each has its row in signoff/pending until the block and its benches
-show it.
+The rules below come from the reviews in "Design review findings", sections "Second review" and
+"Review of the changed plan".
 
 Lane
 ----
 
-A lane holds its data flip-flops, its count, its selector, the TBUF and a duty-cycle trim on its
-clock. The flip-flops are the kit's sg13g2_dfrbp_1.
+A lane holds its data flip-flops, its count, its selector, the output driver and a duty-cycle trim
+on its clock. The flip-flops are the kit's sg13g2_dfrbp_1. The release 1 lane drives its output
+with TINV_X1, which inverts, so its data flip-flops feed the tree from Q_N.
 
 .. list-table::
    :header-rows: 1
@@ -27,31 +27,31 @@ clock. The flip-flops are the kit's sg13g2_dfrbp_1.
    * - Signal
      - Direction
      - Function
-   * - D0 to D3
+   * - d0 to d3
      - input
-     - The four bits of one word, sent in the order D0, D1, D2, D3.
-   * - word clock
+     - The four bits of one word, sent in the order d0, d1, d2, d3.
+   * - word_clk
      - input
      - 312.5 MHz at 1.25 Gb/s, one period a word, 50% duty cycle.
-   * - lane clock
+   * - lane_clk
      - input
-     - Half the bit rate (625 MHz at 1.25 Gb/s). It passes the lane's trim before it reaches the
-       flip-flops and the selects.
-   * - reset
+     - Half the bit rate (625 MHz at 1.25 Gb/s), falling where word_clk rises. It passes the lane's
+       trim before it reaches the flip-flops.
+   * - reset_n
      - input
-     - Asserted low. Released in step with the word clock, it sets the count.
-   * - lane enable
+     - Asserted low, taken on the rising word edge. Its release sets the count.
+   * - lane_en
      - input
-     - The TBUF enable. The lane output is three-state while it is low.
-   * - trim enables
+     - The output driver's enable. The lane output is three-state while it is low.
+   * - trim_en0, trim_en1
      - input
-     - One enable for each TINV leg of the trim.
-   * - trim direction
+     - One enable for each TINV_X1 leg of the trim.
+   * - trim_dir
      - input
      - Static. Low makes the enabled legs lengthen the high phase of the lane clock, high shortens it.
-   * - output
+   * - y
      - output
-     - The serial stream at the TBUF output.
+     - The serial stream.
 
 Data retiming
 -------------
@@ -99,20 +99,22 @@ Count and selects
 The count runs on the lane clock at half the bit rate. A kit flip-flop whose Q_N feeds its own D,
 with no gate in the loop, needs 0.41 ns of clock to output and setup at the ss corner, which does
 not fit the 0.40 ns UI at the eye_rate target of 2.5 Gb/s. At half rate each loop has a whole
-lane-clock period, which is 0.8 ns at 2.5 Gb/s. For the MUX4 lanes, S1 is a flip-flop that toggles
-once a lane-clock period, and S0 is the lane clock itself, delayed to match the flip-flop's clock to
-Q delay so that S0 and S1 change together where both move. PSEL4_X2 takes its four phases from two
-such flip-flops, one on each edge of the lane clock, and their complements. The MUX2I tree uses S0
-in its first stage and S1 in its second.
+lane-clock period, which is 0.8 ns at 2.5 Gb/s.
 
-Since S0 is the lane clock, the duty cycle of the lane clock sets the width of the even bits against
-the odd ones. This is why the trim below matters to the eye.
+Two toggle flip-flops make the selects. S0 toggles on the rising edge of the trimmed lane clock and
+S1 on its falling edge, so they are quarter-rate clocks in quadrature, and every slot boundary moves
+exactly one select. The selects step in Gray order (S1, S0) = 00, 01, 11, 10. The first stage of the
+tree switches on S0 and the second on S1. Word bit 2 is wired to the tree's D3 pin and bit 3 to its
+D2 pin, so the bits still leave in the order d0, d1, d2, d3. Selects in binary order would move both
+selects at two slot boundaries, and stage two would then switch while stage one is still moving.
 
-The count has a reset, which is released in step with the word clock. After every start, the count
-stands at the value that begins slot 3 at each rising edge of the word clock, so every lane sends
-the four bits of one word in order. Without it, a lane could run two slots late, and a receiver that
-frames on D0 would get halves of two words, with an open eye, until power is removed. The functional
-simulation of the lanes starts each lane from every state of its count.
+The reset sets the count so that slot 3 of each word starts at the rising word edge. reset_n is
+taken on the rising word edge, then by two flip-flops on the rising lane-clock edge and one on the
+falling edge. S0 is reset by the last flip-flop on the rising edge and S1 by the one on the falling
+edge. Each count flip-flop therefore sees its reset released by a flip-flop on its own clock edge,
+which leaves it almost a whole lane-clock period for recovery. Without the reset, a lane could run
+two slots late, and a receiver that frames on d0 would get halves of two words, with an open eye,
+until power is removed.
 
 Duty-cycle trim
 ---------------
@@ -122,7 +124,9 @@ Transmitter with Supply-Regulated Front-End in 16nm FinFET". A leg whose A input
 only adds drive to both edges, so it cannot correct the duty cycle. The legs' A inputs are therefore
 tied to the static trim direction bit. An enabled leg then pulls the clock node towards one rail
 for the whole cycle. It lengthens one phase of the clock and shortens the other, and it draws
-current while it fights the main inverter. The trim enables set how many legs pull.
+current while it fights the main inverter. The trim enables set how many legs pull. Since S0 and
+S1 toggle on opposite edges of the lane clock, its duty cycle sets the width of the even bits
+against the odd ones.
 
 The main inverter must overpower every leg, so that the clock still swings close to both rails with
 all legs on. In our study at tt, an sg13g2_inv_4 with two TINV_X1 legs at 10 fF moved the duty cycle
@@ -133,7 +137,16 @@ duty cycle of the lane clock moving both ways at both corners.
 Flow
 ----
 
-The block is built with OpenROAD-flow-scripts as "ixsel architecture", section "Serialiser block",
-describes it. Its netlist is structural Verilog, given to the flow through SYNTH_NETLIST_FILES
-because the trim node has several drivers, and our instances and the trim nets are dont_touch. The
-routed .odb and .gds go to signoff's routed check.
+``make block`` builds the lane with OpenROAD-flow-scripts on the ihp-sg13g2 platform, with the
+configuration block/config.mk, into build/block/. The netlist is given through SYNTH_NETLIST_FILES,
+because Yosys's ``check -assert`` refuses the trim node with its several drivers. Our LEF, Liberty
+and GDS come from build/ through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The platform's
+tracks and power grid are used as they are, and the fill has no decaps.
+
+A step before the floorplan, block/dont_touch.tcl, connects the supplies of every cell and then
+marks our cells, the main clock inverter and the trim nets dont_touch. The supplies come first,
+because OpenROAD's global_connect skips instances that are dont_touch. A kit buffer takes the trim
+node to the flip-flops, because clock tree synthesis would otherwise try to buffer the node itself.
+The core is 70 × 70 µm, which leaves room for the platform's TopMetal1 stripes. Detailed routing
+has the fixed seed 1, and two runs of the flow give the same DEF. The routed .odb and .gds go to
+signoff's routed check. The flow's own ``make lvs`` is not used, because it fails as installed.
