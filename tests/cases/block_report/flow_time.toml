@@ -1,0 +1,2 @@
+seconds = 44
+cores = 8
