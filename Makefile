@@ -40,8 +40,10 @@ SKEW_VALUES := $(BUILD)/signoff/ixsel.sim.skew/spec/values.csv
 BLOCK_WORK := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/ser16x4_lane/base
 BLOCK_DONE := $(BLOCK_RESULTS)/6_final.odb
+BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/ser16x4_lane/base
+BLOCK_TIMES ?= $(BLOCK_WORK)/flow_time.toml
 
-.PHONY: all venv program cells cell-views cell extract liberty liberty-views views report release-report block block-flow \
+.PHONY: all venv program cells cell-views cell extract liberty liberty-views views report release-report block block-flow block-report \
   routability check clean FORCE
 .DELETE_ON_ERROR:
 
@@ -123,21 +125,26 @@ $(BLOCK_DONE): $(wildcard block/*) $(LIBERTY) $(CELL_DONE)
 	mkdir -p $(BLOCK_WORK)
 	@start=$$(date +%s); \
 	echo "make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk ... > $(BLOCK_WORK)/flow.log"; \
-	if ! $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	if ! MAKEFLAGS= make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) IXSEL_BUILD=$(CURDIR)/$(BUILD) NUM_CORES=$(WORKERS) \
 	    > $(BLOCK_WORK)/flow.log 2>&1; then tail -n 40 $(BLOCK_WORK)/flow.log; exit 1; fi; \
 	echo "seconds = $$(( $$(date +%s) - start ))" > $(BLOCK_WORK)/flow_time.toml; \
 	echo "cores = $(WORKERS)" >> $(BLOCK_WORK)/flow_time.toml; \
 	cat $(BLOCK_WORK)/flow_time.toml
 
+# area, wire length and slack of the routed lane at tt and ss, and the flow's wall times
+block-report: block
+	$(PYTHON) scripts/block_report.py $(BUILD)/reports/block.md --results $(BLOCK_RESULTS) --metrics $(BLOCK_LOGS) \
+	  --lib-tt $(BUILD)/lib/ixsel_tt.lib --lib-ss $(BUILD)/lib/ixsel_ss.lib $(addprefix --flow-time ,$(BLOCK_TIMES))
+
 # committed views and reports from the built ones
-views: cells liberty report release-report
+views: cells liberty report release-report block-report
 	mkdir -p cdl lef lib verilog reports
 	cp $(foreach cell,$(CELLS),$(BUILD)/cdl/$(cell).cdl) cdl/
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) $(wildcard $(BUILD)/lef/ixsel_sites.lef) lef/
 	cp $(LIBERTY) lib/
 	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
-	cp $(BUILD)/reports/cells.md $(BUILD)/reports/release1.md reports/
+	cp $(BUILD)/reports/cells.md $(BUILD)/reports/release1.md $(BUILD)/reports/block.md reports/
 
 # width report
 report: cells
@@ -148,7 +155,7 @@ routability: cells
 	$(PYTHON) tests/routability.py $(BUILD)/lef
 
 # unit tests, sign-off and the pending list
-check: all release-report block
+check: all release-report block-report
 	@status=0; \
 	echo "ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS)"; \
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS) || status=1; \
