@@ -137,3 +137,85 @@ The block is built with OpenROAD-flow-scripts as "ixsel architecture", section "
 describes it. Its netlist is structural Verilog, given to the flow through SYNTH_NETLIST_FILES
 because the trim node has several drivers, and our instances and the trim nets are dont_touch. The
 routed .odb and .gds go to signoff's routed check.
+
+Lane simulation
+---------------
+
+We simulate the routed lane, the flow's final Verilog netlist, with Icarus Verilog, the kit's
+Verilog models and ours (``make lane-sim``, which runs block/lane_sim.py). The delays come from an
+SDF that OpenSTA writes at tt from the kit's typical Liberty, ours and the routed parasitics. A
+simulation without delays does not serve here, because the edges of the word clock and the lane
+clock coincide. Its reset synchroniser then takes the word-clock flip-flop's new value or its old one
+by the order of the clock buffers' events, and on the routed netlist the count started two slots
+early.
+
+The clocks and inputs follow the block's constraints. The word clock rises at 0 ns in a period of
+3.2 ns, the lane clock falls there in a period of 1.6 ns, and the inputs change 0.4 ns after each
+rising word edge. The testbench sends a PRBS7 stream (x^7 + x^6 + 1, seed all ones), four bits a
+word, with the trim legs off. It starts the lane once from power-up, with the selects unknown, and
+once from each of the four states of the select flip-flops. A state is loaded through the
+flip-flop's own loop while the lane runs, by forcing its output to the complement across one edge of
+its clock. The lane then runs two words from that state, and reset_n is held low for four words and
+released 0.4 ns after a rising word edge. The word applied one word after the release is the first
+that is compared, from its D0, and 127 words follow it. Every start therefore compares 508 bits,
+four passes of the PRBS7, and the simulation compares 2540 bits in all.
+
+At tt the selects settle 0.45 to 0.55 ns and y 0.6 to 0.85 ns after the lane-clock edge that starts
+a slot. The testbench therefore reads y one UI after the middle of each slot and the selects
+0.1 ns before its end. It stops with a non-zero exit, the time, the slot, the expected and the seen
+value at the first of these faults:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Check
+     - Fails when
+   * - Bits at y
+     - A bit differs from the word's bit, or is X or Z.
+   * - Selects
+     - (S1, S0) is not 00, 01, 11 or 10 at the end of slots 0 to 3, or steps in another order.
+   * - Tree data pins
+     - A data pin of the tree changes inside its slot, or less than half a UI before or after it,
+       timed at the select outputs.
+   * - Count clocks
+     - A rising edge at the clock pin of either select flip-flop follows the one before by other
+       than 1.6 ns (two UI).
+   * - Start state
+     - A select flip-flop does not take the state that is loaded.
+   * - Lane enable
+     - y is not Z while lane_en is low.
+
+The driver also fails when a tool, the netlist, its parasitics or a model is missing, when OpenSTA
+prints an error or a warning, when Icarus Verilog prints a message other than the kit models' known
+ones on timing checks and on paths of cells that the lane does not use, and when fewer than 2540 bits
+are compared. Icarus Verilog runs no timing checks, so setup, hold and recovery remain OpenSTA's. It
+cannot place an interconnect delay on a net with several drivers either, so the three delays into
+the trim node (under 1 ps) are left out. A trim leg that is on cannot be simulated this way, because
+the models of the inverter and of TINV_X1 drive the node with equal strength and make it unknown.
+
+The routed lane of release 1 passes from all five starts. The margins of its tree data pins show
+the retiming on both word-clock edges:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Tree pin
+     - Stable before its slot
+     - Stable after its slot
+   * - D0
+     - 0.93 ns
+     - 1.41 ns
+   * - D1
+     - 1.78 ns
+     - 0.64 ns
+   * - D2
+     - 0.95 ns
+     - 1.43 ns
+   * - D3
+     - 1.76 ns
+     - 0.66 ns
+
+The shorter margins fall short of one UI by the skew between the word-clock and lane-clock
+flip-flops. y settled at least 0.39 ns before each reading and held 0.27 ns after it.
