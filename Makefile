@@ -44,6 +44,7 @@ BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/ser16x4_lane/base
 BLOCK_TIMES ?= $(BLOCK_WORK)/flow_time.toml
 
 .PHONY: all venv program cells cell-views cell extract liberty liberty-views views report release-report block block-flow block-report \
+  lane-sim \
   routability check clean FORCE
 .DELETE_ON_ERROR:
 
@@ -119,7 +120,9 @@ block: liberty
 
 block-flow: $(BLOCK_DONE)
 
-$(BLOCK_DONE): $(wildcard block/*) $(LIBERTY) $(CELL_DONE)
+BLOCK_SOURCES := $(addprefix block/,ser16x4_lane.v ser16x4_lane.sdc config.mk dont_touch.tcl)
+
+$(BLOCK_DONE): $(BLOCK_SOURCES) $(LIBERTY) $(CELL_DONE)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: export it as the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
@@ -131,6 +134,10 @@ $(BLOCK_DONE): $(wildcard block/*) $(LIBERTY) $(CELL_DONE)
 	echo "seconds = $$(( $$(date +%s) - start ))" > $(BLOCK_WORK)/flow_time.toml; \
 	echo "cores = $(WORKERS)" >> $(BLOCK_WORK)/flow_time.toml; \
 	cat $(BLOCK_WORK)/flow_time.toml
+
+# the routed lane against a PRBS7 stream from every start state of its count, with its delays at tt
+lane-sim: block
+	$(PYTHON) block/lane_sim.py
 
 # area, wire length and slack of the routed lane at tt and ss, and the flow's wall times
 block-report: block
