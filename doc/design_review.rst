@@ -23,8 +23,9 @@ names its row in signoff/pending, which ``make check`` prints on every CI run.
      - high
      - The block is structural Verilog given to the flow through SYNTH_NETLIST_FILES, with our
        instances and the trim nets dont_touch.
-     - The release 1 block through the flow to signoff's routed check in CI. Pending as
-       ``plan:ser16x4`` and ``ixsel:routed``.
+     - ``make block`` takes the release 1 lane, block/ser16x4_lane.v, through the flow, and
+       signoff's routed check passes its DRC and LVS in CI. The four-lane block is pending as
+       ``plan:ser16x4``.
    * - 2
      - A full 7×7 table for every side state makes about 450 tables at two corners, which is 5 to
        8 CPU hours at release 3 and far beyond the CI time.
@@ -129,8 +130,9 @@ A second review of the plan, "Cases from a second review of the plan", raised si
 reading the plan and the specification. We checked each against the text of "ixsel architecture"
 and the specification's limits in signoff/ixsel.limits.toml, simulated case 5 on the TINV_X1
 schematic, and read the kit's slow Liberty for case 4. All six hold, case 4 only for the 2.5 Gb/s
-target of eye_rate and case 6 for nine cells rather than seven. None of the parts concerned is built yet, so each fix stands as a
-rule in "Serialiser block ser16x4" or "Benches" and as a row in signoff/pending.
+target of eye_rate and case 6 for nine cells rather than seven. Each fix stands as a rule in
+"Serialiser block ser16x4" or "Benches". Cases 2, 3 and 4 are shown by the release 1 lane and its
+simulation, and the others stand as rows in signoff/pending until their parts are built.
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +151,10 @@ rule in "Serialiser block ser16x4" or "Benches" and as a row in signoff/pending.
      - The eye and eye_rate benches compare every bit at the eye centre with the expected stream
        and report a closed eye on any error. The routed Verilog of all four lanes is simulated
        against the same stream.
-     - "Benches", sections "Eye" and "Eye rate". Pending as ``plan:eye_bit_check`` and
-       ``plan:ser16x4_lane_function``.
+     - The routed release 1 lane is simulated bit by bit against a PRBS7 stream (block/lane_sim.py,
+       run by tests/test_lane_sim.py, which also shows that copies with swapped selects or a binary
+       count fail). The eye benches' bit check is pending as ``plan:eye_bit_check``, and the lanes
+       with the release 2 and 3 selectors as ``plan:ser16x4_lane_function``.
    * - 2
      - With all four inputs retimed on one word-clock edge, one of them is always being sent when
        they change. A change inside a slot spoils that bit, and a change on a slot boundary races
@@ -159,8 +163,9 @@ rule in "Serialiser block ser16x4" or "Benches" and as a row in signoff/pending.
      - All four inputs are taken on the rising edge of the word clock, and D2 and D3 pass a second
        flip-flop on the falling edge. Each pair changes midway through the other pair's two slots,
        which leaves one UI on each side of every slot.
-     - "Serialiser block ser16x4", section "Data retiming". Pending as
-       ``plan:ser16x4_retiming``.
+     - block/ser16x4_lane.v retimes so, and the lane simulation fails when a data pin of the tree
+       changes less than half a UI before or after its slot. "Serialiser block ser16x4", section
+       "Lane simulation", gives the margins.
    * - 3
      - Nothing sets a lane's count at the word edge. A lane that starts two slots late sends halves
        of two words as one, with an open eye, until power is removed.
@@ -168,18 +173,18 @@ rule in "Serialiser block ser16x4" or "Benches" and as a row in signoff/pending.
      - A reset released in step with the word clock sets every count to the value that begins
        slot 3 at the rising word edge. The functional simulation starts each lane from every state
        of its count.
-     - "Serialiser block ser16x4", section "Count and selects". Pending as
-       ``plan:ser16x4_count_reset``.
+     - The lane simulation starts the routed lane from power-up and from each state of its select
+       flip-flops, and every start sends every word in order after the reset.
    * - 4
      - A count at the bit clock must close its loop within one UI. At the ss corner the shortest
        loop of a kit flip-flop, Q_N straight to D, needs 0.41 ns, more than the 0.40 ns UI at
        2.5 Gb/s. The case's 0.58 ns used the 23.4 fF load point. At 1.875 Gb/s (0.53 ns) the loop
        closes, so only the stretch target of eye_rate is lost.
      - medium
-     - The count runs on a lane clock at half the bit rate. S0 is that clock, delayed to match, S1
-       a toggle flip-flop, and PSEL4_X2 takes its phases from flip-flops on both edges.
-     - "Serialiser block ser16x4", section "Count and selects", and the eye_rate bench. Pending as
-       ``plan:ser16x4_count_rate``.
+     - The count runs on a lane clock at half the bit rate. S0 and S1 are toggle flip-flops on its
+       two edges, and PSEL4_X2 takes its phases from the same flip-flops and their complements.
+     - The lane simulation fails unless the clock pins of both select flip-flops rise every two UI.
+       The loop at 2.5 Gb/s waits for the eye_rate bench, pending as ``plan:eye_rate``.
    * - 5
      - A TINV leg whose A follows the clock speeds both edges alike. In trim_duty.sp at tt, two
        enabled legs beside an sg13g2_inv_1 moved the duty cycle from 54.03% to 54.04%. No bench
@@ -375,8 +380,8 @@ Review of the changed plan
 After the first cells were measured, the plan was changed to Metal1-and-poly single-height cells,
 legs and placement units, a width that does not depend on the seed, and new lane clocking. A review of
 the changed plan reported five more faults, numbered on from the first review in "Design review of the
-ixsel plan", section "Review of the changed plan". Apart from the characteriser of finding 14, none
-of the parts concerned is built yet, so each stands as a row in signoff/pending.
+ixsel plan", section "Review of the changed plan". The characteriser of finding 14 and the release 1
+lane of findings 13 and 15 are built. What they do not yet cover stands as a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -393,8 +398,9 @@ of the parts concerned is built yet, so each stands as a row in signoff/pending.
      - high
      - S0 and S1 in quadrature from two toggle flip-flops on opposite lane-clock edges, in Gray
        order, with word bits 2 and 3 on pins D3 and D2.
-     - The lane simulation from every start state and the eye bench's bit check. Pending as
-       ``plan:ser16x4_lane_function`` and ``plan:eye_bit_check``.
+     - The lane simulation from every start state, which fails when the selects step out of Gray
+       order, and tests/test_lane_sim.py, in which a copy with a binary count fails. The eye
+       bench's bit check is pending as ``plan:eye_bit_check``.
    * - 14
      - Screening and full sweeps at release 3 are about 18,600 transients, 31 to 52 minutes on two
        cores, against a 15-minute stage.
@@ -410,8 +416,9 @@ of the parts concerned is built yet, so each stands as a row in signoff/pending.
        ss at 1.875 and 2.5 Gb/s, so the lane starts two slots late.
      - medium
      - Each count flip-flop takes its reset release from a flip-flop on its own clock edge.
-     - The lane simulation from every start state at the eye_rate rates. Pending as
-       ``plan:ser16x4_count_reset``.
+     - The lane simulation from every start state at 1.25 Gb/s, and the recovery slack of the count
+       flip-flops at tt and ss in reports/block.md. The eye_rate rates wait for the eye_rate bench,
+       pending as ``plan:eye_rate``.
    * - 16
      - A double-height cell's Metal2 crossing of the middle VDD rail meets the Metal2 pad of the
        power grid's via stacks in about 3.7% of positions for each crossing, in any user's floorplan.
