@@ -133,6 +133,7 @@ $(BLOCK_DONE): $(BLOCK_SOURCES) $(LIBERTY) $(CELL_DONE)
 	    > $(BLOCK_WORK)/flow.log 2>&1; then tail -n 40 $(BLOCK_WORK)/flow.log; exit 1; fi; \
 	echo "seconds = $$(( $$(date +%s) - start ))" > $(BLOCK_WORK)/flow_time.toml; \
 	echo "cores = $(WORKERS)" >> $(BLOCK_WORK)/flow_time.toml; \
+	echo "commit = \"$$(git rev-parse HEAD)\"" >> $(BLOCK_WORK)/flow_time.toml; \
 	cat $(BLOCK_WORK)/flow_time.toml
 
 # the routed lane against a PRBS7 stream from every start state of its count, with its delays at tt

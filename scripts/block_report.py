@@ -45,7 +45,7 @@ KINDS = {"max": "setup", "min": "hold"}
 
 Flow = namedtuple("Flow", "core_area cell_count cell_area utilisation wire_length setup_slack hold_slack")
 Path = namedtuple("Path", "kind check clock slack start end")
-FlowTime = namedtuple("FlowTime", "path seconds cores")
+FlowTime = namedtuple("FlowTime", "path seconds cores commit")
 
 
 class BlockError(Exception):
@@ -206,7 +206,7 @@ def worst_by_clock(paths, corner):
 
 def read_flow_time(path):
     values = read_toml(path, BlockError, "flow time")
-    unknown = sorted(set(values) - {"seconds", "cores"})
+    unknown = sorted(set(values) - {"seconds", "cores", "commit"})
     if unknown:
         raise BlockError(f"{path}: unknown key {', '.join(unknown)}")
     for key in ("seconds", "cores"):
@@ -218,7 +218,10 @@ def read_flow_time(path):
         raise BlockError(f"{path}: seconds is {values['seconds']}, below zero")
     if values["cores"] < 1:
         raise BlockError(f"{path}: cores is {values['cores']}, below one")
-    return FlowTime(path, values["seconds"], values["cores"])
+    commit = values.get("commit")
+    if commit is not None and not (isinstance(commit, str) and re.fullmatch(r"[0-9a-f]{7,40}", commit)):
+        raise BlockError(f"{path}: commit {commit!r} is no commit hash")
+    return FlowTime(path, values["seconds"], values["cores"], commit)
 
 
 # report
@@ -319,18 +322,20 @@ def timing_section(figures, results_dir, libraries, flow, flow_library, metrics_
 
 
 def time_section(times, commit):
-    rows = [f"| `{shown(time.path)}` | {time.cores} | {time.seconds} | {minutes(time.seconds)} |" for time in times]
+    rows = [f"| `{shown(time.path)}` | `{time.commit or commit}` | {time.cores} | {time.seconds} | "
+            f"{minutes(time.seconds)} |" for time in times]
     return [
         "## Flow wall time",
         "",
-        "| run | cores | wall time (s) | wall time (min:s) |",
-        "| --- | ---: | ---: | ---: |",
+        "| run | commit | cores | wall time (s) | wall time (min:s) |",
+        "| --- | --- | ---: | ---: | ---: |",
         *rows,
         "",
         "A wall time covers the flow of `make block` from synthesis to the final report. The flow runs with",
         "as many threads as nproc gives, which is the cores column, so a run under `taskset -c 0,1` has two.",
         "",
-        f"The wall times are from the files in the run column, of commit `{commit}`.",
+        "The wall times are from the files in the run column, each of a run of `make block` at the commit",
+        f"beside it. A file that names no commit is taken as of commit `{commit}`.",
     ]
 
 

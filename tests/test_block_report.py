@@ -156,7 +156,7 @@ class CaseReport(ReportRun):
         self.assertIn("| word_clk | tt | 1.288 | setup | u_d3_late/D | 0.336 | hold | u_d2/D |", lines)
         self.assertIn("| lane_clk | tt | 0.453 | setup | u_reset_fall/D | 0.078 | hold | u_reset_sync/D |", lines)
         self.assertIn("| word_clk | ss | 1.087 | setup | u_d3_late/D | 0.282 | hold | u_d2/D |", lines)
-        self.assertIn(f"| `{case('flow_time.toml')}` | 8 | 44 | 0:44 |", lines)
+        self.assertIn(f"| `{case('flow_time.toml')}` | `{COMMIT}` | 8 | 44 | 0:44 |", lines)
 
     def test_recovery_and_removal_count_as_setup_and_hold(self):
         # In the ss case, recovery (0.220 ns) is below setup (0.236 ns), and removal (0.12440 ns) is below
@@ -181,24 +181,30 @@ class CaseReport(ReportRun):
         self.assertIn(f"The ss figures are from OpenSTA on 6_final.odb, 6_final.sdc and 6_final.spef in "
                       f"`{self.results}` of commit `{COMMIT}`, with `{RELEASE_CASES}/kit_slow.lib` (revision "
                       f"0.0.1) and `{RELEASE_CASES}/ixsel_ss.lib`.", text)
-        self.assertIn(f"The wall times are from the files in the run column, of commit `{COMMIT}`.", lines)
+        self.assertIn(f"beside it. A file that names no commit is taken as of commit `{COMMIT}`.", lines)
 
     def test_commit_from_git(self):
         head = subprocess.run(["git", "-C", REPOSITORY, "rev-parse", "HEAD"], capture_output=True, text=True,
                               check=True).stdout.strip()
         lines = self.report_lines(commit=None)
-        self.assertIn(f"The wall times are from the files in the run column, of commit `{head}`.", lines)
+        self.assertIn(f"beside it. A file that names no commit is taken as of commit `{head}`.", lines)
 
     def test_garbled_commit(self):
         self.assert_fails_naming(self.run_report(commit="HEAD"), "'HEAD' is no commit hash")
 
     def test_two_flow_times(self):
-        two_cores = self.variant(case("flow_time.toml"), "seconds = 44\ncores = 8", "seconds = 131\ncores = 2",
-                                 "two_cores.toml")
+        other = "89abcdef0123456789abcdef0123456789abcdef"
+        two_cores = self.variant(case("flow_time.toml"), "seconds = 44\ncores = 8",
+                                 f"seconds = 131\ncores = 2\ncommit = \"{other}\"", "two_cores.toml")
         lines = self.report_lines(flow_time=[case("flow_time.toml"), two_cores])
         rows = table_rows(section(lines, "## Flow wall time"))
-        self.assertEqual(rows[2:], [[f"`{case('flow_time.toml')}`", "8", "44", "0:44"],
-                                    [f"`{two_cores}`", "2", "131", "2:11"]])
+        self.assertEqual(rows[2:], [[f"`{case('flow_time.toml')}`", f"`{COMMIT}`", "8", "44", "0:44"],
+                                    [f"`{two_cores}`", f"`{other}`", "2", "131", "2:11"]])
+
+    def test_garbled_flow_time_commit(self):
+        garbled = self.variant(case("flow_time.toml"), "seconds = 44\ncores = 8",
+                               "seconds = 44\ncores = 8\ncommit = \"main\"", "garbled_commit.toml")
+        self.assert_fails_naming(self.run_report(flow_time=[garbled]), garbled, "'main' is no commit hash")
 
     # figures against a calculation from the case files
 
@@ -361,7 +367,7 @@ class CaseReport(ReportRun):
 
     def test_one_core(self):
         changed = self.variant(case("flow_time.toml"), "cores = 8", "cores = 1")
-        self.assertIn(f"| `{changed}` | 1 | 44 | 0:44 |", self.report_lines(flow_time=[changed]))
+        self.assertIn(f"| `{changed}` | `{COMMIT}` | 1 | 44 | 0:44 |", self.report_lines(flow_time=[changed]))
 
     # OpenSTA output
 
