@@ -20,12 +20,14 @@ make check
 
 `make` builds the library from source: a venv with z3-solver, the program, every cell, the
 extracted netlists, the Liberty views and the width report, all under build/. `make check` builds
-what is missing, writes the release report, runs the unit tests and `signoff run signoff/ixsel.toml`,
-prints the pending list, and fails when a test or the sign-off fails. .ci/run installs the Debian
+what is missing, routes the release 1 block, writes the release and block reports, runs the unit
+tests and `signoff run signoff/ixsel.toml`, prints the pending list, and fails when a test or the
+sign-off fails. .ci/run installs the Debian
 packages that the build uses and then runs `make` and `make check`.
 
-The project needs the `signoff` command, ngspice and the kit under the folder that the environment
-variable PDK_ROOT names. `make` stops at once when PDK_ROOT is not set or is not a folder. Only the
+The project needs the `signoff` command, ngspice, OpenROAD with OpenSTA (`openroad`, `sta`), Icarus
+Verilog 12 or later, OpenROAD-flow-scripts under the folder that FLOW_HOME names, and the kit under
+the folder that PDK_ROOT names. These come with the machine and are used where they lie. `make` stops at once when PDK_ROOT is not set or is not a folder. Only the
 last line of `signoff run`, SIGNOFF PASS, means that the library is signed off. SIGNOFF OPEN means
 that everything that failed stands on the pending list.
 
@@ -38,6 +40,9 @@ that everything that failed stands on the pending list.
 | `make views` | copies the built CDL, LEF, Liberty, Verilog and reports over the committed cdl/, lef/, lib/, verilog/ and reports/ |
 | `make report` | writes build/reports/cells.md from the built LEFs and the kit's LEF |
 | `make release-report` | runs the skew bench once with `signoff sim` and writes build/reports/release1.md, our cells beside the kit's |
+| `make block` | places and routes one ser16x4 lane with OpenROAD-flow-scripts into build/block/ |
+| `make lane-sim` | simulates the routed lane bit by bit with Icarus Verilog |
+| `make block-report` | writes build/reports/block.md: area, wire length, slack at tt and ss and the flow's wall time |
 | `make routability` | routes the built cells in a dense block beside kit cells with OpenROAD |
 | `make check` | runs ctest and `signoff run signoff/ixsel.toml`, then prints signoff/pending |
 
@@ -59,6 +64,17 @@ A failed ngspice run, a failed measure or a missing value stops the characterisa
 name, and the earlier Liberty and Verilog then stay. Each run's deck and output stay in
 build/char/workerN/. build/reports/characterisation.md gives the transient count and the CPU seconds
 of every cell at each corner.
+
+## Release 1 block
+
+block/ holds one lane of the serialiser ser16x4 in structural Verilog: retiming flip-flops on both
+word-clock edges, a lane clock with TINV_X1 trim legs, two select flip-flops that count in Gray order
+on opposite lane-clock edges, a tree of three MUX2I_X1 and a TINV_X1 output driver.
+doc/ser16x4.rst describes it. `make block` takes it through OpenROAD-flow-scripts on the ihp-sg13g2
+platform with the built LEF, Liberty and GDS, and signoff's routed check runs DRC and LVS on the
+result. `make lane-sim` simulates the routed netlist with delays from OpenSTA against a PRBS7 word
+stream, from every start state of its count, and fails on any wrong bit. reports/block.md gives the
+block's area, wire length and slack at tt and ss, and the flow's wall time.
 
 ## Routability
 
@@ -85,6 +101,7 @@ iteration of detailed routing.
 | src/ | the generator (C++17) |
 | cells/ | one spec a cell |
 | cdl/, lef/, lib/, verilog/ | committed views, copied from build/ by `make views` |
+| block/ | the release 1 lane, its flow configuration, testbench and timing script |
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | scripts/ | report and check scripts |
