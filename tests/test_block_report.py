@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -23,6 +22,8 @@ BUILT_FLOW_TIME = os.path.join("build", "block", "flow_time.toml")
 BUILT_LIBS = {"tt": os.path.join("build", "lib", "ixsel_tt.lib"), "ss": os.path.join("build", "lib", "ixsel_ss.lib")}
 
 sys.path.insert(0, os.path.join(REPOSITORY, "scripts"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from report_testing import ReportRun, section, table_row, table_rows  # noqa: E402
 import block_report  # noqa: E402
 
 
@@ -30,83 +31,15 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-def section(lines, heading):
-    """The lines under HEADING up to the next heading of its level."""
-    start = lines.index(heading) + 1
-    level = heading.split()[0] + " "
-    end = next((k for k in range(start, len(lines)) if lines[k].startswith(level)), len(lines))
-    return lines[start:end]
-
-
-def table_rows(lines):
-    return [[field.strip() for field in line.strip().strip("|").split("|")] for line in lines
-            if line.startswith("| ")]
-
-
-def table_row(lines, *cells):
-    """The one table row that starts with CELLS."""
-    rows = [row for row in table_rows(lines) if row[:len(cells)] == list(cells)]
-    if len(rows) != 1:
-        raise AssertionError(f"{len(rows)} rows start with {cells}")
-    return rows[0]
-
-
 def path(slack, end="u_s0/D", kind="max", clock="lane_clk"):
     return block_report.Path(kind, "setup" if kind == "max" else "hold", clock, slack, "u_s0/Q_N", end)
 
 
-class ReportRun(unittest.TestCase):
-    """A run of the report in a test folder, with the inputs of self.inputs."""
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory(prefix="block_report_")
-        self.output = os.path.join(self.folder.name, "block.md")
-        self.environment = dict(os.environ)
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def run_report(self, *extra, **changed):
-        inputs = dict(self.inputs)
-        for option, value in changed.items():
-            option = "--" + option.replace("_", "-")
-            if value is None:
-                del inputs[option]
-            else:
-                inputs[option] = value
-        arguments = []
-        for option, value in inputs.items():
-            for one in value if isinstance(value, list) else [value]:
-                arguments += [option, one]
-        return subprocess.run([sys.executable, SCRIPT, self.output, *arguments, *extra], cwd=REPOSITORY,
-                              env=self.environment, capture_output=True, text=True, check=False)
-
-    def report_lines(self, *extra, **changed):
-        result = self.run_report(*extra, **changed)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        with open(self.output, encoding="utf-8") as report:
-            return report.read().splitlines()
-
-    def variant(self, source, old, new, name=None):
-        """A copy of SOURCE in the test folder with OLD replaced by NEW."""
-        with open(os.path.join(REPOSITORY, source), encoding="utf-8") as handle:
-            text = handle.read()
-        self.assertIn(old, text)
-        path = os.path.join(self.folder.name, name or os.path.basename(source))
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        with open(path, "w", encoding="utf-8") as handle:
-            handle.write(text.replace(old, new))
-        return path
-
-    def assert_fails_naming(self, result, *names):
-        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
-        for name in names:
-            self.assertIn(name, result.stderr)
-        self.assertFalse(os.path.exists(self.output), "a failed run must write no report")
-
-
 class CaseReport(ReportRun):
     """The report on the case metrics, with a stand-in for openroad that prints the case STA output."""
+
+    script = SCRIPT
+    report_name = "block.md"
 
     def setUp(self):
         super().setUp()
@@ -438,6 +371,9 @@ class CaseReport(ReportRun):
 
 class BuiltBlock(ReportRun):
     """block/sta.tcl in OpenROAD on the block that make block has built."""
+
+    script = SCRIPT
+    report_name = "block.md"
 
     def setUp(self):
         super().setUp()

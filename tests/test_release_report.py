@@ -5,7 +5,6 @@ import os
 import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,6 +15,8 @@ KIT_LEF = os.path.join("tests", "cases", "cells_report", "kit.lef")
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
 
 sys.path.insert(0, os.path.join(REPOSITORY, "scripts"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from report_testing import ReportRun, section, table_row, table_rows  # noqa: E402
 import release_report  # noqa: E402
 from liberty_text import LibertyError, read_liberty  # noqa: E402
 
@@ -29,31 +30,12 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-def section(lines, heading):
-    """The lines under HEADING up to the next heading of its level."""
-    start = lines.index(heading) + 1
-    level = heading.split()[0] + " "
-    end = next((k for k in range(start, len(lines)) if lines[k].startswith(level)), len(lines))
-    return lines[start:end]
+class ReleaseReportTest(ReportRun):
+    script = SCRIPT
+    report_name = "release1.md"
 
-
-def table_rows(lines):
-    return [[field.strip() for field in line.strip().strip("|").split("|")] for line in lines
-            if line.startswith("| ")]
-
-
-def table_row(lines, *cells):
-    """The one table row that starts with CELLS."""
-    rows = [row for row in table_rows(lines) if row[:len(cells)] == list(cells)]
-    if len(rows) != 1:
-        raise AssertionError(f"{len(rows)} rows start with {cells}")
-    return rows[0]
-
-
-class ReleaseReportTest(unittest.TestCase):
     def setUp(self):
-        self.folder = tempfile.TemporaryDirectory(prefix="release_report_")
-        self.output = os.path.join(self.folder.name, "release1.md")
+        super().setUp()
         self.inputs = {
             "--lef-dir": LEF_DIR,
             "--lib-tt": case("ixsel_tt.lib"),
@@ -64,43 +46,6 @@ class ReleaseReportTest(unittest.TestCase):
             "--kit-lib-ss": case("kit_slow.lib"),
             "--commit": COMMIT,
         }
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def run_report(self, *extra, **changed):
-        inputs = dict(self.inputs)
-        for option, value in changed.items():
-            option = "--" + option.replace("_", "-")
-            if value is None:
-                del inputs[option]
-            else:
-                inputs[option] = value
-        arguments = [argument for pair in inputs.items() for argument in pair]
-        return subprocess.run([sys.executable, SCRIPT, self.output, *arguments, *extra], cwd=REPOSITORY,
-                              capture_output=True, text=True, check=False)
-
-    def report_lines(self, *extra, **changed):
-        result = self.run_report(*extra, **changed)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        with open(self.output, encoding="utf-8") as report:
-            return report.read().splitlines()
-
-    def variant(self, source, old, new, name=None):
-        """A copy of SOURCE in the test folder with OLD replaced by NEW."""
-        with open(os.path.join(REPOSITORY, source), encoding="utf-8") as handle:
-            text = handle.read()
-        self.assertIn(old, text)
-        path = os.path.join(self.folder.name, name or os.path.basename(source))
-        with open(path, "w", encoding="utf-8") as handle:
-            handle.write(text.replace(old, new))
-        return path
-
-    def assert_fails_naming(self, result, *names):
-        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
-        for name in names:
-            self.assertIn(name, result.stderr)
-        self.assertFalse(os.path.exists(self.output), "a failed run must write no report")
 
     # report content
 
