@@ -124,23 +124,25 @@ release of the library needs an empty list.
 ## Build times
 
 The wall times below were measured on 2026-12-20 on fresh clones with an empty HOME, running
-`bash .ci/run`, once with all eight cores of this machine (commit 7ec69a0) and once under
-`taskset -c 0,1` (commit 1a0dd40, which changes only a document), where `nproc` gives two workers.
-`make` includes the venv with z3-solver from PyPI, the cells, their extraction and characterisation.
-`make check` writes the release report, runs the unit tests, with the routability block, six builds of
-the release cells and the decks that check the Liberty and the skew bench, and runs `signoff run`
-(SIGNOFF OPEN both times).
+`bash .ci/run`, once with all eight cores of this machine (commit 962c268) and once under
+`taskset -c 0,1` (commit d5726c2, which changes only tests), where `nproc` gives two workers. Other
+work ran on the machine during the eight-core run. `make` includes the venv with z3-solver from PyPI,
+the cells, their extraction and characterisation. `make check` routes the release 1 block, writes
+the release and block reports, runs the unit tests, with the routability block, six builds of the
+release cells, the decks that check the Liberty, the skew bench and the lane simulation, and runs
+`signoff run` (SIGNOFF OPEN both times).
 
 | run | `make` | `make check` |
 | --- | --- | --- |
-| all eight cores | 81 s | 67 s |
-| two cores (`taskset -c 0,1`) | 148 s | 189 s |
+| all eight cores | 110 s | 110 s |
+| two cores (`taskset -c 0,1`) | 124 s | 227 s |
 
 The characterisation within `make` took the times below, from build/reports/characterisation.md of
-the same runs. Both runs simulate the same 1601 transients.
+the same runs. Both runs simulate the same 1601 transients. The flow of the release 1 block took 43 s
+and 47 s of the two `make check` runs, as reports/block.md gives.
 
 | cell | transients (tt + ss) | CPU s, eight cores | CPU s, two cores |
 | --- | ---: | ---: | ---: |
-| MUX2I_X1 | 554 + 603 | 69.9 | 67.8 |
-| TINV_X1 | 222 + 222 | 17.2 | 16.4 |
-| wall time of `ixsel char` | | 12.7 s (8 workers) | 43.5 s (2 workers) |
+| MUX2I_X1 | 554 + 603 | 77.0 | 61.0 |
+| TINV_X1 | 222 + 222 | 18.2 | 15.0 |
+| wall time of `ixsel char` | | 13.7 s (8 workers) | 39.4 s (2 workers) |
