@@ -70,16 +70,18 @@ names its row in signoff/pending, which ``make check`` prints on every CI run.
      - The patch moves a vertical Metal1 segment one column (0.255 µm) towards a neighbour two
        columns away, which leaves 0.095 µm. It stops unless the new gap lies between 0 and
        0.18 µm.
-     - The route_m1_shift fault caught by drc. Pending as ``plan:route_m1_shift``.
+     - The route_m1_shift fault (tests/faults/route_m1_shift.patch) moves the SB wire of MUX2I_X1
+       from x = 1.565 to 1.935 µm, 0.095 µm from another net, and drc finds M1.b there (and M1.d at
+       the piece left behind) in ``signoff run``.
    * - 7
      - A planted fault built with the full ``make`` breaks characterisation on the patched cell, a
        crash is no catch, and four full builds take hours.
      - medium
      - Each fault's build regenerates only the patched cell with ``make cell CELL=NAME``. The
        committed Liberty and Verilog stay as they are.
-     - ``make cell`` is in the Makefile. The faults caught in ``signoff run`` are pending as
-       ``plan:mux2i_swap_s_d0``, ``plan:tinv_swap_en_a``, ``plan:mux4_cut_inner`` and
-       ``plan:route_m1_shift``.
+     - mux2i_swap_s_d0, tinv_swap_en_a and route_m1_shift each rebuild only their cell with
+       ``make cell CELL=NAME`` and are caught in ``signoff run`` by logic, logic and drc.
+       mux4_cut_inner waits for MUX4_X2, pending as ``plan:mux4_cut_inner``.
    * - 8
      - The build wrote the committed views in place, so [[rebuilt]] compared each view with itself
        and a stale view could never fail.
