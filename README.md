@@ -76,6 +76,24 @@ result. `make lane-sim` simulates the routed netlist with delays from OpenSTA ag
 stream, from every start state of its count, and fails on any wrong bit. reports/block.md gives the
 block's area, wire length and slack at tt and ss, and the flow's wall time.
 
+## Planted faults
+
+signoff/ixsel.toml lists four planted faults. Each is a patch under tests/faults/ that signoff applies
+to a copy of the project, and each must turn a passing check into a failing one.
+
+| fault | patch | build | caught by |
+| --- | --- | --- | --- |
+| stale_committed_lef | widens one rectangle of pin A in lef/TINV_X1.lef | none | rebuilt |
+| mux2i_swap_s_d0 | swaps the S and D0 nets of the MUX2I topology | `make cell CELL=MUX2I_X1` | logic |
+| tinv_swap_en_a | swaps the EN and A nets of the TINV topology | `make cell CELL=TINV_X1` | logic |
+| route_m1_shift | moves one routed vertical Metal1 wire of MUX2I_X1 into a gap of 0.095 µm to another net | `make cell CELL=MUX2I_X1` | drc (M1.b) |
+
+Each build regenerates only the patched cell, so the committed Liberty and Verilog stay as they are.
+In `signoff run signoff/ixsel.toml --only faults` on the tree of commit d3f184f on all eight cores, the four
+faults ran side by side in 140 s. Their builds took 87 s (tinv_swap_en_a), 118 s (mux2i_swap_s_d0)
+and 122 s (route_m1_shift), read from the times of their logs, and most of each is the program's
+build in the copy.
+
 ## Routability
 
 Our single-height cells hold no Metal2, and the Metal1 of each signal pin is one piece that holds a
