@@ -1,0 +1,7 @@
+* GATED: STACK2 with n1 the gate of MP_B, so its shared diffusion needs a contact
+.SUBCKT GATED A B Y VDD VSS
+MN_A n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN_B Y B n1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP_A p1 A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP_B Y n1 p1 VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
