@@ -42,9 +42,10 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/ser16x4_lane/base
 BLOCK_DONE := $(BLOCK_RESULTS)/6_final.odb
 BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/ser16x4_lane/base
 BLOCK_TIMES ?= $(BLOCK_WORK)/flow_time.toml
+RESOLVE := $(BUILD)/resolve
 
 .PHONY: all venv program cells cell-views cell extract liberty liberty-views views report release-report block block-flow block-report \
-  lane-sim \
+  lane-sim resolve \
   routability check clean FORCE
 .DELETE_ON_ERROR:
 
@@ -145,14 +146,21 @@ block-report: block
 	$(PYTHON) scripts/block_report.py $(BUILD)/reports/block.md --results $(BLOCK_RESULTS) --metrics $(BLOCK_LOGS) \
 	  --lib-tt $(BUILD)/lib/ixsel_tt.lib --lib-ss $(BUILD)/lib/ixsel_ss.lib $(addprefix --flow-time ,$(BLOCK_TIMES))
 
+# the independent placement check of the built cells, with its resolve: rows in signoff/pending
+resolve: cells
+	$(VENV)/bin/python check/placement.py check $(CELLS) --cdl-dir cdl --reports $(BUILD)/reports \
+	  --lef-dir $(BUILD)/lef --geometry $(BUILD)/geometry --pending signoff/pending --out $(RESOLVE)
+	$(PYTHON) check/resolve_report.py $(BUILD)/reports/resolve.md $(CELLS) --results $(RESOLVE)
+
 # committed views and reports from the built ones
-views: cells liberty report release-report block-report
+views: cells liberty report release-report block-report resolve
 	mkdir -p cdl lef lib verilog reports
 	cp $(foreach cell,$(CELLS),$(BUILD)/cdl/$(cell).cdl) cdl/
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) $(wildcard $(BUILD)/lef/ixsel_sites.lef) lef/
 	cp $(LIBERTY) lib/
 	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
-	cp $(BUILD)/reports/cells.md $(BUILD)/reports/release1.md $(BUILD)/reports/block.md reports/
+	cp $(BUILD)/reports/cells.md $(BUILD)/reports/release1.md $(BUILD)/reports/block.md \
+	  $(BUILD)/reports/resolve.md reports/
 
 # width report
 report: cells
@@ -163,7 +171,7 @@ routability: cells
 	$(PYTHON) tests/routability.py $(BUILD)/lef
 
 # unit tests, sign-off and the pending list
-check: all release-report block-report
+check: all release-report block-report resolve
 	@status=0; \
 	echo "ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS)"; \
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS) || status=1; \

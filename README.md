@@ -42,7 +42,8 @@ that everything that failed stands on the pending list.
 | `make release-report` | runs the skew bench once with `signoff sim` and writes build/reports/release1.md, our cells beside the kit's |
 | `make block` | places and routes one ser16x4 lane with OpenROAD-flow-scripts into build/block/ |
 | `make lane-sim` | simulates the routed lane bit by bit with Icarus Verilog |
-| `make block-report` | writes build/reports/block.md: area, wire length, slack at tt and ss and the flow's wall time |
+| `make block-report` | writes build/reports/block.md: area, wire length, slack at tt and ss and the flow's wall time of each file in BLOCK_TIMES (build/block/flow_time.toml unless given) |
+| `make resolve` | runs the independent placement check of check/ and writes build/reports/resolve.md |
 | `make routability` | routes the built cells in a dense block beside kit cells with OpenROAD |
 | `make check` | runs ctest and `signoff run signoff/ixsel.toml`, then prints signoff/pending |
 
@@ -75,6 +76,16 @@ platform with the built LEF, Liberty and GDS, and signoff's routed check runs DR
 result. `make lane-sim` simulates the routed netlist with delays from OpenSTA against a PRBS7 word
 stream, from every start state of its count, and fails on any wrong bit. reports/block.md gives the
 block's area, wire length and slack at tt and ss, and the flow's wall time.
+
+## Independent placement check
+
+check/placement.py reads each cell's committed CDL and the kit's rule values, places the transistors
+with a z3 model of its own, and finds the least width in sites. It does not share code with the
+generator. A cell that the check places narrower than the generator's LEF is a miss, and the check
+then asks for a row `resolve:CELL` in signoff/pending, and fails when the row is missing or stands
+with no miss behind it. reports/resolve.md gives the widths by the generator, by greedy and by the
+check. At commit 275eacd the check places MUX2I_X1 in 7 sites against the generator's 8, because
+none of the generator's placements of 7 sites routes, and TINV_X1 in 5 sites like the generator.
 
 ## Planted faults
 
@@ -120,6 +131,7 @@ iteration of detailed routing.
 | cells/ | one spec a cell |
 | cdl/, lef/, lib/, verilog/ | committed views, copied from build/ by `make views` |
 | block/ | the release 1 lane, its flow configuration, testbench and timing script |
+| check/ | the independent placement check and its report |
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | scripts/ | report and check scripts |

@@ -20,7 +20,7 @@ times from the runs in their table.
 The standard cells and their area leave out the fill cells, and the utilisation is the cell area over
 the core area. The wire length is the detailed router's total after its last iteration.
 
-The areas are from `build/block/logs/ihp-sg13g2/ser16x4_lane/base/6_report.json` and the wire length from `build/block/logs/ihp-sg13g2/ser16x4_lane/base/5_2_route.json`, of commit `d5726c26e06ef873f3cf8710bda39ca920746706`.
+The areas are from `build/block/logs/ihp-sg13g2/ser16x4_lane/base/6_report.json` and the wire length from `build/block/logs/ihp-sg13g2/ser16x4_lane/base/5_2_route.json`, of commit `275eacd542f1e782abfce1ef3cc5078c3a446ebd`.
 
 ## Timing
 
@@ -46,13 +46,13 @@ and neither is the output y, which has no output delay, so neither is in the fig
 | lane_clk | tt | 0.453 | setup | u_reset_fall/D | 0.078 | hold | u_reset_sync/D |
 | lane_clk | ss | 0.236 | setup | u_reset_fall/D | 0.124 | hold | u_reset_sync/D |
 
-The tt figures are from OpenSTA on 6_final.odb, 6_final.sdc and 6_final.spef in `build/block/results/ihp-sg13g2/ser16x4_lane/base` of commit `d5726c26e06ef873f3cf8710bda39ca920746706`, with `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` (revision 0.1.4) and `build/lib/ixsel_tt.lib`.
-The ss figures are from OpenSTA on 6_final.odb, 6_final.sdc and 6_final.spef in `build/block/results/ihp-sg13g2/ser16x4_lane/base` of commit `d5726c26e06ef873f3cf8710bda39ca920746706`, with `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib` (revision 0.1.4) and `build/lib/ixsel_ss.lib`.
+The tt figures are from OpenSTA on 6_final.odb, 6_final.sdc and 6_final.spef in `build/block/results/ihp-sg13g2/ser16x4_lane/base` of commit `275eacd542f1e782abfce1ef3cc5078c3a446ebd`, with `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` (revision 0.1.4) and `build/lib/ixsel_tt.lib`.
+The ss figures are from OpenSTA on 6_final.odb, 6_final.sdc and 6_final.spef in `build/block/results/ihp-sg13g2/ser16x4_lane/base` of commit `275eacd542f1e782abfce1ef3cc5078c3a446ebd`, with `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib` (revision 0.1.4) and `build/lib/ixsel_ss.lib`.
 
 The flow itself times the block at tt alone, with the platform's copy of the typical library in place
 of the kit's, `$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib` (revision 0.1.3). Its final report gives
 a worst setup slack of 0.461 ns and a worst hold slack of 0.083 ns over both clocks,
-in `build/block/logs/ihp-sg13g2/ser16x4_lane/base/6_report.json` of commit `d5726c26e06ef873f3cf8710bda39ca920746706`.
+in `build/block/logs/ihp-sg13g2/ser16x4_lane/base/6_report.json` of commit `275eacd542f1e782abfce1ef3cc5078c3a446ebd`.
 
 ## Flow wall time
 
@@ -65,4 +65,4 @@ A wall time covers the flow of `make block` from synthesis to the final report. 
 as many threads as nproc gives, which is the cores column, so a run under `taskset -c 0,1` has two.
 
 The wall times are from the files in the run column, each of a run of `make block` at the commit
-beside it. A file that names no commit is taken as of commit `d5726c26e06ef873f3cf8710bda39ca920746706`.
+beside it. A file that names no commit is taken as of commit `275eacd542f1e782abfce1ef3cc5078c3a446ebd`.
