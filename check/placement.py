@@ -15,6 +15,9 @@ import subprocess
 import sys
 import xml.etree.ElementTree
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+from text_files import read_text  # noqa: E402
+
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GENERATOR = "written by check/placement.py"
 
@@ -58,19 +61,9 @@ class CheckError(Exception):
 
 # input files
 
-def read_text(path, what):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return handle.read()
-    except OSError as failure:
-        raise CheckError(f"{path}: cannot read the {what} ({failure.strerror})") from None
-    except UnicodeDecodeError:
-        raise CheckError(f"{path}: not a text {what}") from None
-
-
 def read_json(path, what):
     try:
-        return json.loads(read_text(path, what))
+        return json.loads(read_text(path, CheckError, what))
     except json.JSONDecodeError as error:
         raise CheckError(f"{path}: the {what} is no JSON ({error})") from None
 
@@ -106,7 +99,7 @@ def read_rules(path):
 
 
 def read_site_width(path):
-    text = read_text(path, "kit LEF")
+    text = read_text(path, CheckError, "kit LEF")
     match = re.search(r"^\s*SITE\s+" + SITE + r"\s*$(.*?)^\s*END\s+" + SITE + r"\s*$", text, re.M | re.S)
     if not match:
         raise CheckError(f"{path}: no SITE {SITE}")
@@ -120,7 +113,7 @@ def read_site_width(path):
 
 
 def read_macro_width(path, cell):
-    text = read_text(path, "LEF")
+    text = read_text(path, CheckError, "LEF")
     match = re.search(r"^\s*MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^\s*END\s+" + re.escape(cell) + r"\s*$", text,
                       re.M | re.S)
     if not match:
@@ -132,7 +125,7 @@ def read_macro_width(path, cell):
 
 
 def read_layer_numbers(path):
-    text = read_text(path, "layer properties file")
+    text = read_text(path, CheckError, "layer properties file")
     try:
         root = xml.etree.ElementTree.fromstring(text)
     except xml.etree.ElementTree.ParseError as error:
@@ -171,7 +164,7 @@ def spice_count(text, where):
 
 def read_cdl(path, cell):
     """The ports and transistors of subcircuit CELL of a CDL file."""
-    text = read_text(path, "CDL")
+    text = read_text(path, CheckError, "CDL")
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+") and lines:
@@ -662,7 +655,7 @@ def check_cell(z3, cell, paths, rules, site_nm, layers, options):
 
 def pending_rows(path):
     rows = {}
-    for number, line in enumerate(read_text(path, "pending list").splitlines(), 1):
+    for number, line in enumerate(read_text(path, CheckError, "pending list").splitlines(), 1):
         words = line.split(None, 1)
         if not words or words[0].startswith("#"):
             continue
