@@ -43,9 +43,11 @@ BLOCK_DONE := $(BLOCK_RESULTS)/6_final.odb
 BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/ser16x4_lane/base
 BLOCK_TIMES ?= $(BLOCK_WORK)/flow_time.toml
 RESOLVE := $(BUILD)/resolve
+DATASHEET_PYTHON ?= /usr/bin/python3
+DATASHEETS := $(BUILD)/datasheet
 
 .PHONY: all venv program cells cell-views cell extract liberty liberty-views views report release-report block block-flow block-report \
-  lane-sim resolve \
+  lane-sim resolve datasheets \
   routability check clean FORCE
 .DELETE_ON_ERROR:
 
@@ -152,6 +154,11 @@ resolve: cells
 	  --lef-dir $(BUILD)/lef --geometry $(BUILD)/geometry --pending signoff/pending --out $(RESOLVE)
 	$(PYTHON) check/resolve_report.py $(BUILD)/reports/resolve.md $(CELLS) --results $(RESOLVE)
 
+# one A4 page a cell: matplotlib of Debian's python3, the layout through klayout under PYTHON_EXE
+datasheets: release-report
+	$(DATASHEET_PYTHON) scripts/datasheet.py $(CELLS) --out $(DATASHEETS) --gds-dir $(BUILD)/gds --lef-dir $(BUILD)/lef \
+	  --lib-tt $(BUILD)/lib/ixsel_tt.lib --lib-ss $(BUILD)/lib/ixsel_ss.lib --values $(SKEW_VALUES)
+
 # committed views and reports from the built ones
 views: cells liberty report release-report block-report resolve
 	mkdir -p cdl lef lib verilog reports
@@ -171,7 +178,7 @@ routability: cells
 	$(PYTHON) tests/routability.py $(BUILD)/lef
 
 # unit tests, sign-off and the pending list
-check: all release-report block-report resolve
+check: all release-report block-report resolve datasheets
 	@status=0; \
 	echo "ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS)"; \
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS) || status=1; \

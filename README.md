@@ -43,6 +43,7 @@ that everything that failed stands on the pending list.
 | `make block` | places and routes one ser16x4 lane with OpenROAD-flow-scripts into build/block/ |
 | `make lane-sim` | simulates the routed lane bit by bit with Icarus Verilog |
 | `make block-report` | writes build/reports/block.md: area, wire length, slack at tt and ss and the flow's wall time of each file in BLOCK_TIMES (build/block/flow_time.toml unless given) |
+| `make datasheets` | writes build/datasheet/CELL.pdf, one A4 page a cell, from the built views and the skew values of `make release-report` |
 | `make resolve` | runs the independent placement check of check/ and writes build/reports/resolve.md |
 | `make routability` | routes the built cells in a dense block beside kit cells with OpenROAD |
 | `make check` | runs ctest and `signoff run signoff/ixsel.toml`, then prints signoff/pending |
@@ -76,6 +77,24 @@ platform with the built LEF, Liberty and GDS, and signoff's routed check runs DR
 result. `make lane-sim` simulates the routed netlist with delays from OpenSTA against a PRBS7 word
 stream, from every start state of its count, and fails on any wrong bit. reports/block.md gives the
 block's area, wire length and slack at tt and ss, and the flow's wall time.
+
+## Datasheets
+
+`make datasheets` writes build/datasheet/CELL.pdf, a datasheet of one A4 page, for every cell in
+CELLS. `make check` builds the datasheets too, so CI shows that they still build. The page gives the
+cell's function and a truth table from the Liberty function and three_state. It lists the pins with
+their direction and capacitance from the tt Liberty, where a three-state output's capacitance is
+taken with the driver off. A picture of the layout from build/gds in the kit's layer colours gives
+the width in sites beside the kit's nearest cell. Delay and output slew are plotted against load at
+the middle slew of the grid for every arc at tt and ss, and a table gives them at the first, middle
+and last load. The leakage of every state, the internal energy of every arc and the skew figure of
+the skew bench at both corners follow. The footer names the commit and the command that made the
+page.
+
+scripts/datasheet.py draws the page with matplotlib from Debian's python3-matplotlib 3.10, which
+.ci/run installs, so it runs under /usr/bin/python3 (DATASHEET_PYTHON). The layout is drawn by
+scripts/datasheet_layout.py under PYTHON_EXE, which has the klayout module. A missing or garbled
+Liberty, GDS or LEF stops the script with the file's name and leaves no PDF.
 
 ## Independent placement check
 
