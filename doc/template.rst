@@ -108,12 +108,24 @@ of more than one piece.
 Placement and width
 -------------------
 
+The z3 placement places units, not devices. A unit is a piece of a row whose inside is fixed: devices
+that share an inner node (a net of two diffusions and nothing else) stand side by side as one leg of a
+stack, and two legs of the same gates that meet on a shared net other than a supply stand as a mirrored
+pair, such as VSS, A, n0_1, EN, Y, EN, n0_2, A, VSS in the nmos row of TINV_X2. A device of several
+fingers is a unit of its own. The model chooses the order and the flip of the units in each row and
+the junctions between neighbours, so it grows with the units. At Xn a stacked output is n legs, each
+with its own inner nodes, in the netlist and the CDL (MN_A_1, MN_EN_1 with n0_1, and so on), and the
+X1 cells keep their device names.
+
 The z3 placement lists every placement of a width, a placement and its mirror image once, up to a
 count in the spec (placements_listed, 2000 by default). The generator tries them in order of the sum
 of net spans, then of the device starts and flips, up to a second count (placements, 32 by default),
 and then tries the placements of the width before with one more site of room at each column boundary
-in turn. Only then does it add a site. Routing takes a fixed seed of its own, so where the list of a
-width is complete (the report's placements_complete) the seed of a spec changes no view.
+in turn. Only then does it add a site. A cell fails after a count of routing attempts in all
+(attempts, 128 by default, the placements at each width times the widths), whatever its width, so that a cell of many columns reports within a bounded
+count and does not try a wider placement at every column boundary. Routing takes a fixed seed of its
+own, so where the list of a width is complete (the report's placements_complete) the seed of a spec
+changes no view.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,7 @@
 #include "generator.hpp"
 
 #include <fstream>
+#include <iostream>
 #include <optional>
 #include <string>
 #include <system_error>
@@ -102,8 +103,12 @@ BuildResult build_cell(const BuildOptions& options) {
     // each further width come the solver's placements of that width, then those of the width before with one
     // more site of room at one column boundary. Routing takes no seed from the spec, so a seed changes only
     // the order of equal placements and never the width.
-    bool routed = false;
+    bool routed = false, spent = false;
     auto attempt = [&](const Placement& placement) {
+        if (result.placements_tried >= spec.limits.attempts) {
+            spent = true;
+            return;
+        }
         ++result.placements_tried;
         Frame frame = build_frame(placement, result.netlist, tmpl, rules);
         RoutingResult routing;
@@ -131,13 +136,17 @@ BuildResult build_cell(const BuildOptions& options) {
             result.placements_complete = result.placements_complete && search->complete();
             return found;
         } catch (const SolverError& error) {
-            throw SolverError(spec.name + ": " + error.what());
+            throw SolverError(spec.name + ": " + error.what() + "; placement count used " +
+                              std::to_string(search->rlimit_used()));
         }
     };
 
     std::vector<Placement> narrower;
     int sites = search ? search->least_sites() : result.greedy.sites;
-    for (int w = 0; w < spec.limits.widths && !routed; ++sites) {
+    if (search)
+        std::cout << spec.name << ": " << split_rows(result.netlist).columns << " columns, at least " << sites
+                  << " sites\n";
+    for (int w = 0; w < spec.limits.widths && !routed && !spent; ++sites) {
         std::vector<Placement> natural = search ? solve(sites) : std::vector<Placement>{};
         if (!search && w == 0) natural.push_back(result.greedy);
         // widths below the least placement are not counted
@@ -164,9 +173,12 @@ BuildResult build_cell(const BuildOptions& options) {
     }
     if (!routed)
         throw SolverError(spec.name + ": routing: no placement routed after " + std::to_string(result.placements_tried) +
-                          " placements (placements " + std::to_string(spec.limits.placements) + ", widths " + std::to_string(spec.limits.widths) + ", max_candidates_per_net " +
+                          " placements (placements " + std::to_string(spec.limits.placements) + ", widths " + std::to_string(spec.limits.widths) +
+                          ", attempts " + std::to_string(spec.limits.attempts) + ", max_candidates_per_net " +
                           std::to_string(spec.limits.max_candidates_per_net) + ")" +
-                          (result.routing.unrouted.empty() ? "" : "; no candidate for " + result.routing.unrouted));
+                          (result.routing.unrouted.empty() ? "" : "; no candidate for " + result.routing.unrouted) +
+                          "; placement count used " + std::to_string(result.placement_rlimit_used) +
+                          ", routing count used " + std::to_string(result.routing.rlimit_used));
 
     write_gds(result.geometry, rules, run.view("gds", ".gds"));
     write_text(run.view("geometry", ".json"), geometry_to_json(result.geometry, rules));

@@ -29,32 +29,40 @@ void add(Netlist& netlist, const std::string& name, MosType type, const std::str
     netlist.devices.push_back({name, type, drain, gate, source, width, sizes.length, fingers});
 }
 
-// S makes SB; the D0 branch conducts while S is low, the D1 branch while S is high.
+// S makes SB; the D0 branch conducts while S is low, the D1 branch while S is high. At Xn each branch is n
+// legs, copies of the X1 stack with their own inner nodes.
 void build_mux2i(Netlist& n, int drive, const UnitSizes& s) {
     int inverter = std::max(1, drive / 2);
     add(n, "MN_SB", MosType::N, "SB", "S", "VSS", s, inverter);
     add(n, "MP_SB", MosType::P, "SB", "S", "VDD", s, inverter);
-    add(n, "MN_D0", MosType::N, "n0", "D0", "VSS", s, drive);
-    add(n, "MN_D0S", MosType::N, "Y", "SB", "n0", s, drive);
-    add(n, "MP_D0", MosType::P, "p0", "D0", "VDD", s, drive);
-    add(n, "MP_D0S", MosType::P, "Y", "S", "p0", s, drive);
-    add(n, "MN_D1", MosType::N, "n1", "D1", "VSS", s, drive);
-    add(n, "MN_D1S", MosType::N, "Y", "S", "n1", s, drive);
-    add(n, "MP_D1", MosType::P, "p1", "D1", "VDD", s, drive);
-    add(n, "MP_D1S", MosType::P, "Y", "SB", "p1", s, drive);
+    for (int leg = 1; leg <= drive; ++leg) {
+        std::string k = drive == 1 ? "" : "_" + std::to_string(leg);
+        add(n, "MN_D0" + k, MosType::N, "n0" + k, "D0", "VSS", s, 1);
+        add(n, "MN_D0S" + k, MosType::N, "Y", "SB", "n0" + k, s, 1);
+        add(n, "MP_D0" + k, MosType::P, "p0" + k, "D0", "VDD", s, 1);
+        add(n, "MP_D0S" + k, MosType::P, "Y", "S", "p0" + k, s, 1);
+        add(n, "MN_D1" + k, MosType::N, "n1" + k, "D1", "VSS", s, 1);
+        add(n, "MN_D1S" + k, MosType::N, "Y", "S", "n1" + k, s, 1);
+        add(n, "MP_D1" + k, MosType::P, "p1" + k, "D1", "VDD", s, 1);
+        add(n, "MP_D1S" + k, MosType::P, "Y", "SB", "p1" + k, s, 1);
+    }
     n.inputs = {"D0", "D1", "S"};
     n.outputs = {"Y"};
 }
 
-// EN makes ENB; the stack is VDD, P(A), P(ENB), Y, N(EN), N(A), VSS.
+// EN makes ENB; the stack is VDD, P(A), P(ENB), Y, N(EN), N(A), VSS. At Xn the stack is n legs, copies of
+// the X1 stack with their own inner nodes.
 void build_tinv(Netlist& n, int drive, const UnitSizes& s) {
     int inverter = std::max(1, drive / 2);
     add(n, "MN_ENB", MosType::N, "ENB", "EN", "VSS", s, inverter);
     add(n, "MP_ENB", MosType::P, "ENB", "EN", "VDD", s, inverter);
-    add(n, "MN_A", MosType::N, "n0", "A", "VSS", s, drive);
-    add(n, "MN_EN", MosType::N, "Y", "EN", "n0", s, drive);
-    add(n, "MP_A", MosType::P, "p0", "A", "VDD", s, drive);
-    add(n, "MP_EN", MosType::P, "Y", "ENB", "p0", s, drive);
+    for (int leg = 1; leg <= drive; ++leg) {
+        std::string k = drive == 1 ? "" : "_" + std::to_string(leg);
+        add(n, "MN_A" + k, MosType::N, "n0" + k, "A", "VSS", s, 1);
+        add(n, "MN_EN" + k, MosType::N, "Y", "EN", "n0" + k, s, 1);
+        add(n, "MP_A" + k, MosType::P, "p0" + k, "A", "VDD", s, 1);
+        add(n, "MP_EN" + k, MosType::P, "Y", "ENB", "p0" + k, s, 1);
+    }
     n.inputs = {"A", "EN"};
     n.outputs = {"Y"};
 }

@@ -75,6 +75,125 @@ bool shared_needs_contact(const Netlist& netlist, const std::string& net) {
     return boundaries != 2;
 }
 
+namespace {
+
+// a chain of devices in its own orientation
+struct Chain {
+    std::vector<UnitMember> members;
+    MosType type = MosType::N;
+    std::string left, right;
+    std::vector<std::string> gates;   // gate of each finger, left to right
+    bool used = false;
+};
+
+Chain reversed(const Chain& chain, const Netlist& netlist) {
+    Chain r = chain;
+    r.members.clear();
+    int total = 0;
+    for (const auto& m : chain.members) total += netlist.devices[m.device].fingers;
+    for (auto it = chain.members.rbegin(); it != chain.members.rend(); ++it) {
+        int fingers = netlist.devices[it->device].fingers;
+        r.members.push_back({it->device, !it->flipped, total - it->offset - fingers});
+    }
+    std::swap(r.left, r.right);
+    std::reverse(r.gates.begin(), r.gates.end());
+    return r;
+}
+
+Chain joined(const Chain& a, const Chain& b, const Netlist& netlist) {
+    Chain j = a;
+    int shift = 0;
+    for (const auto& m : a.members) shift += netlist.devices[m.device].fingers;
+    for (auto m : b.members) {
+        m.offset += shift;
+        j.members.push_back(m);
+    }
+    j.right = b.right;
+    j.gates.insert(j.gates.end(), b.gates.begin(), b.gates.end());
+    return j;
+}
+
+}  // namespace
+
+std::vector<Unit> placement_units(const Netlist& netlist) {
+    std::vector<Chain> chains;
+    for (size_t d = 0; d < netlist.devices.size(); ++d) {
+        const Device& device = netlist.devices[d];
+        Chain chain;
+        chain.members = {{static_cast<int>(d), false, 0}};
+        chain.type = device.type;
+        chain.left = boundary_net(device, 0);
+        chain.right = boundary_net(device, device.fingers);
+        chain.gates.assign(device.fingers, device.gate);
+        chains.push_back(chain);
+    }
+
+    // legs: join chains at their inner nodes
+    bool merged = true;
+    while (merged) {
+        merged = false;
+        for (size_t a = 0; a < chains.size() && !merged; ++a)
+            for (size_t b = a + 1; b < chains.size() && !merged; ++b) {
+                if (chains[a].used || chains[b].used || chains[a].type != chains[b].type) continue;
+                for (int fa = 0; fa < 2 && !merged; ++fa)
+                    for (int fb = 0; fb < 2 && !merged; ++fb) {
+                        Chain left = fa ? reversed(chains[a], netlist) : chains[a];
+                        Chain right = fb ? reversed(chains[b], netlist) : chains[b];
+                        if (left.right != right.left || shared_needs_contact(netlist, left.right)) continue;
+                        chains[a] = joined(left, right, netlist);
+                        chains[b].used = true;
+                        merged = true;
+                    }
+            }
+    }
+
+    // mirrored pairs: two legs of the same gates that meet on a shared net other than a supply
+    std::vector<Chain> legs;
+    for (const auto& chain : chains)
+        if (!chain.used) legs.push_back(chain);
+    for (size_t a = 0; a < legs.size(); ++a)
+        for (size_t b = a + 1; b < legs.size(); ++b) {
+            if (legs[a].used || legs[b].used || legs[a].members.size() < 2 || legs[b].members.size() < 2 ||
+                legs[a].type != legs[b].type)
+                continue;
+            for (int fa = 0; fa < 2; ++fa)
+                for (int fb = 0; fb < 2; ++fb) {
+                    if (legs[b].used) continue;
+                    Chain left = fa ? reversed(legs[a], netlist) : legs[a];
+                    Chain right = fb ? reversed(legs[b], netlist) : legs[b];
+                    std::vector<std::string> mirror(right.gates.rbegin(), right.gates.rend());
+                    if (left.right != right.left || Netlist::is_supply(left.right) || left.left != right.right ||
+                        left.gates != mirror)
+                        continue;
+                    legs[a] = joined(left, right, netlist);
+                    legs[b].used = true;
+                }
+        }
+
+    std::vector<Unit> units;
+    for (const auto& chain : legs) {
+        if (chain.used) continue;
+        Unit unit;
+        unit.type = chain.type;
+        unit.members = chain.members;
+        unit.left = chain.left;
+        unit.right = chain.right;
+        for (const auto& m : chain.members) unit.fingers += netlist.devices[m.device].fingers;
+        // inner boundaries: inside a device a contact, between devices as the shared net needs
+        for (size_t i = 0; i < chain.members.size(); ++i) {
+            const auto& m = chain.members[i];
+            for (int f = 1; f < netlist.devices[m.device].fingers; ++f) unit.contacted.push_back(true);
+            if (i + 1 < chain.members.size()) {
+                const Device& device = netlist.devices[m.device];
+                const std::string& net = boundary_net(device, m.flipped ? 0 : device.fingers);
+                unit.contacted.push_back(shared_needs_contact(netlist, net));
+            }
+        }
+        units.push_back(unit);
+    }
+    return units;
+}
+
 void complete_placement(Placement& pl, const Netlist& netlist, const RuleTable& rules, const Template& tmpl) {
     int columns = static_cast<int>(split_rows(netlist).columns);
     std::vector<bool> n_internal, p_internal;
@@ -142,12 +261,15 @@ std::vector<int> placement_key(const Placement& placement) {
     return key;
 }
 
-// The Boolean placement model of one width: where each device starts, whether it is flipped, and what junction
-// every column boundary gets in each row.
+// The Boolean placement model of one width: where each unit starts, whether it is flipped, and what junction
+// every column boundary gets in each row. The model grows with the units, not with the fingers inside them.
 class PlacementModel {
 public:
     PlacementModel(const Netlist& netlist, const RuleTable& rules, const Template& tmpl, const CellSpec& spec)
-        : netlist_(netlist), rules_(rules), tmpl_(tmpl), spec_(spec), rows_(split_rows(netlist)), solver_(ctx_) {
+        : netlist_(netlist), rules_(rules), tmpl_(tmpl), spec_(spec), rows_(split_rows(netlist)),
+          units_(placement_units(netlist)), solver_(ctx_) {
+        for (size_t u = 0; u < units_.size(); ++u)
+            for (const auto& member : units_[u].members) unit_of_[member.device] = static_cast<int>(u);
         const Pitches& p = rules.pitches;
         if (!(p.uncontacted <= p.contacted && p.contacted <= p.diffusion_break))
             throw InputError("the pitches of the rule table are not in the order shared, contacted, break");
@@ -212,9 +334,11 @@ private:
     const Template& tmpl_;
     const CellSpec& spec_;
     RowDevices rows_;
+    std::vector<Unit> units_;
+    std::map<int, int> unit_of_;                   // device to unit
     z3::context ctx_;
     z3::solver solver_;
-    std::map<int, std::vector<z3::expr>> starts_;  // by device: one Boolean for each first column
+    std::map<int, std::vector<z3::expr>> starts_;  // by unit: one Boolean for each first column
     std::map<int, z3::expr> flip_;
     std::optional<z3::expr> width_;
 
@@ -228,27 +352,35 @@ private:
         return 0;
     }
 
+    // the net at the left or right end of a unit, as placed
+    static const std::string& end_net(const Unit& unit, bool right, bool flipped) {
+        return (right != flipped) ? unit.right : unit.left;
+    }
+
     void build() {
         const int columns = rows_.columns;
         const Pitches& pitches = rules_.pitches;
-        for (size_t d = 0; d < netlist_.devices.size(); ++d) {
-            const Device& device = netlist_.devices[d];
+        std::vector<int> row_units[2];
+        for (size_t u = 0; u < units_.size(); ++u) {
+            const Unit& unit = units_[u];
+            std::string name = "u" + std::to_string(u) + "_" + netlist_.devices[unit.members.front().device].name;
             z3::expr_vector choices(ctx_);
-            for (int s = 0; s + device.fingers <= columns; ++s) {
-                starts_[d].push_back(ctx_.bool_const(("start_" + device.name + "_" + std::to_string(s)).c_str()));
-                choices.push_back(starts_[d].back());
+            for (int s = 0; s + unit.fingers <= columns; ++s) {
+                starts_[u].push_back(ctx_.bool_const(("start_" + name + "_" + std::to_string(s)).c_str()));
+                choices.push_back(starts_[u].back());
             }
             solver_.add(z3::atleast(choices, 1) && z3::atmost(choices, 1));
-            flip_.emplace(d, ctx_.bool_const(("flip_" + device.name).c_str()));
+            flip_.emplace(u, ctx_.bool_const(("flip_" + name).c_str()));
+            row_units[unit.type == MosType::N ? 0 : 1].push_back(static_cast<int>(u));
         }
 
         // every column of a row holds exactly one finger
-        for (const auto* row : {&rows_.n, &rows_.p})
+        for (const auto& row : row_units)
             for (int c = 0; c < columns; ++c) {
                 z3::expr_vector holds(ctx_);
-                for (int d : *row)
-                    for (int s = 0; s < static_cast<int>(starts_[d].size()); ++s)
-                        if (s <= c && c < s + netlist_.devices[d].fingers) holds.push_back(starts_[d][s]);
+                for (int u : row)
+                    for (int s = 0; s < static_cast<int>(starts_[u].size()); ++s)
+                        if (s <= c && c < s + units_[u].fingers) holds.push_back(starts_[u][s]);
                 solver_.add(z3::atleast(holds, 1) && z3::atmost(holds, 1));
             }
 
@@ -256,24 +388,29 @@ private:
         z3::expr width = ctx_.int_val(static_cast<int>(2 * margin()));
         for (int b = 1; b < columns; ++b) {
             z3::expr_vector breaks(ctx_), contacted(ctx_);
-            for (const auto* row : {&rows_.n, &rows_.p}) {
-                for (int d : *row) {
-                    int k = netlist_.devices[d].fingers;
-                    for (int s = 0; s < static_cast<int>(starts_[d].size()); ++s)
-                        if (s < b && b < s + k) contacted.push_back(starts_[d][s]);
+            for (const auto& row : row_units) {
+                for (int u : row) {
+                    const Unit& unit = units_[u];
+                    int k = unit.fingers;
+                    for (int s = 0; s < static_cast<int>(starts_[u].size()); ++s) {
+                        if (!(s < b && b < s + k)) continue;
+                        int inner = b - s;   // boundary within the unit, 1 .. k-1, in the placed orientation
+                        if (unit.contacted[inner - 1]) contacted.push_back(starts_[u][s] && !flip_.at(u));
+                        if (unit.contacted[k - inner - 1]) contacted.push_back(starts_[u][s] && flip_.at(u));
+                    }
                 }
-                for (int left : *row)
-                    for (int right : *row) {
+                for (int left : row)
+                    for (int right : row) {
                         if (left == right) continue;
-                        const Device& l = netlist_.devices[left];
-                        const Device& r = netlist_.devices[right];
+                        const Unit& l = units_[left];
+                        const Unit& r = units_[right];
                         int left_start = b - l.fingers;
                         if (left_start < 0 || b + r.fingers > columns) continue;
                         z3::expr meet = starts_[left][left_start] && starts_[right][b];
                         for (int fl = 0; fl < 2; ++fl)
                             for (int fr = 0; fr < 2; ++fr) {
-                                const std::string& left_net = boundary_net(l, fl ? 0 : l.fingers);
-                                const std::string& right_net = boundary_net(r, fr ? r.fingers : 0);
+                                const std::string& left_net = end_net(l, true, fl);
+                                const std::string& right_net = end_net(r, false, fr);
                                 z3::expr holds = meet && (fl ? flip_.at(left) : !flip_.at(left)) &&
                                                  (fr ? flip_.at(right) : !flip_.at(right));
                                 if (left_net != right_net) breaks.push_back(holds);
@@ -292,13 +429,18 @@ private:
 
     Placement read(const z3::model& model) {
         Placement placement;
-        for (size_t d = 0; d < netlist_.devices.size(); ++d) {
+        for (size_t u = 0; u < units_.size(); ++u) {
+            const Unit& unit = units_[u];
             int first = -1;
-            for (int s = 0; s < static_cast<int>(starts_[d].size()); ++s)
-                if (model.eval(starts_[d][s], true).is_true()) first = s;
-            bool flipped = model.eval(flip_.at(d), true).is_true();
-            auto& row = netlist_.devices[d].type == MosType::N ? placement.n_devices : placement.p_devices;
-            row.push_back({static_cast<int>(d), first, flipped});
+            for (int s = 0; s < static_cast<int>(starts_[u].size()); ++s)
+                if (model.eval(starts_[u][s], true).is_true()) first = s;
+            bool flipped = model.eval(flip_.at(u), true).is_true();
+            auto& row = unit.type == MosType::N ? placement.n_devices : placement.p_devices;
+            for (const auto& member : unit.members) {
+                int fingers = netlist_.devices[member.device].fingers;
+                int start = flipped ? first + unit.fingers - member.offset - fingers : first + member.offset;
+                row.push_back({member.device, start, member.flipped != flipped});
+            }
         }
         complete_placement(placement, netlist_, rules_, tmpl_);
         return placement;
@@ -323,15 +465,24 @@ private:
     }
 
     z3::expr same_as(const Placement& placement, bool mirror) {
-        z3::expr_vector same(ctx_);
+        std::map<int, std::pair<int, bool>> devices;   // device to start and flip
         for (const auto* placed : {&placement.n_devices, &placement.p_devices})
-            for (const auto& item : *placed) {
-                int fingers = netlist_.devices[item.device].fingers;
-                int first = mirror ? rows_.columns - item.start - fingers : item.start;
-                bool flipped = mirror ? !item.flipped : item.flipped;
-                same.push_back(starts_[item.device][first]);
-                same.push_back(flipped ? flip_.at(item.device) : !flip_.at(item.device));
+            for (const auto& item : *placed) devices[item.device] = {item.start, item.flipped};
+        z3::expr_vector same(ctx_);
+        for (size_t u = 0; u < units_.size(); ++u) {
+            const Unit& unit = units_[u];
+            const UnitMember& first_member = unit.members.front();
+            auto [start, device_flipped] = devices.at(first_member.device);
+            bool flipped = device_flipped != first_member.flipped;
+            int fingers = netlist_.devices[first_member.device].fingers;
+            int unit_start = flipped ? start + fingers + first_member.offset - unit.fingers : start - first_member.offset;
+            if (mirror) {
+                unit_start = rows_.columns - unit_start - unit.fingers;
+                flipped = !flipped;
             }
+            same.push_back(starts_[u][unit_start]);
+            same.push_back(flipped ? flip_.at(u) : !flip_.at(u));
+        }
         return z3::mk_and(same);
     }
 };

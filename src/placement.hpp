@@ -49,6 +49,23 @@ RowDevices split_rows(const Netlist& netlist);
 // Whether a diffusion shared by two fingers on NET needs a contact: the net goes elsewhere too.
 bool shared_needs_contact(const Netlist& netlist, const std::string& net);
 
+// A placement unit: devices that stand side by side in a fixed order, placed and flipped as one. Devices
+// join where they share an inner node (a net of two diffusions and nothing else), so that each leg of a
+// stack is one unit, and two legs of the same gates that meet on a shared net make a mirrored pair.
+struct UnitMember {
+    int device = 0;
+    bool flipped = false;  // in the unit's own orientation
+    int offset = 0;        // first column within the unit
+};
+struct Unit {
+    MosType type = MosType::N;
+    std::vector<UnitMember> members;
+    int fingers = 0;
+    std::string left, right;         // end nets in the unit's own orientation
+    std::vector<bool> contacted;     // inner boundaries 1 .. fingers-1: whether each needs a contact
+};
+std::vector<Unit> placement_units(const Netlist& netlist);
+
 // Fills fingers, junctions, x, width and sites from the placed devices.
 void complete_placement(Placement& placement, const Netlist& netlist, const RuleTable& rules, const Template& tmpl);
 

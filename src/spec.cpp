@@ -54,6 +54,7 @@ SolverLimits default_limits() {
     limits.placements = 32;
     limits.placements_listed = 2000;
     limits.widths = 4;
+    limits.attempts = 128;
     return limits;
 }
 
@@ -129,6 +130,7 @@ CellSpec parse_spec(const std::string& text, const std::string& source) {
             else if (name == "candidates_per_net") spec.limits.candidates_per_net = static_cast<int>(required_count(*solver, name, where));
             else if (name == "max_candidates_per_net") spec.limits.max_candidates_per_net = static_cast<int>(required_count(*solver, name, where));
             else if (name == "widths") spec.limits.widths = static_cast<int>(required_count(*solver, name, where));
+            else if (name == "attempts") spec.limits.attempts = static_cast<int>(required_count(*solver, name, where));
             else if (name == "placements") spec.limits.placements = static_cast<int>(required_count(*solver, name, where));
             else if (name == "placements_listed") spec.limits.placements_listed = static_cast<int>(required_count(*solver, name, where));
             else throw InputError(where + ": unknown key " + name);

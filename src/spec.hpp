@@ -17,6 +17,7 @@ struct SolverLimits {
     int placements = 0;                   // solver placements tried at each width, the least net span first
     int placements_listed = 0;            // placements the solver lists at one width to choose them from
     int widths = 0;                       // widths tried before the cell fails: the least, then one site more, ...
+    int attempts = 0;                     // routing attempts in all before the cell fails, whatever its width
 };
 
 struct CellSpec {

@@ -257,3 +257,82 @@ TEST(Placement, SearchIndependentOfSeed) {
         for (size_t i = 0; i < other.size(); ++i) EXPECT_EQ(layout_key(other[i]), layout_key(seed_1[i])) << seed << " " << i;
     }
 }
+
+// placement units
+
+namespace {
+
+Netlist drive_netlist(const std::string& family, int drive) {
+    CellSpec spec;
+    spec.family = family;
+    spec.drive = drive;
+    spec.name = family + "_X" + std::to_string(drive);
+    spec.pins = family == "MUX2I" ? std::vector<std::string>{"D0", "D1", "S", "Y", "VDD", "VSS"}
+                                  : std::vector<std::string>{"A", "EN", "Y", "VDD", "VSS"};
+    UnitSizes sizes;
+    sizes.nmos_width = 740;
+    sizes.pmos_width = 1120;
+    sizes.length = 130;
+    return build_netlist(spec, sizes);
+}
+
+std::vector<const Unit*> row_units(const std::vector<Unit>& units, MosType type) {
+    std::vector<const Unit*> row;
+    for (const auto& unit : units)
+        if (unit.type == type) row.push_back(&unit);
+    return row;
+}
+
+}  // namespace
+
+TEST(PlacementUnits, TinvX4IsTwoMirroredPairsOfLegsBesideTheInverter) {
+    Netlist netlist = drive_netlist("TINV", 4);
+    auto units = placement_units(netlist);
+    auto n = row_units(units, MosType::N);
+    ASSERT_EQ(n.size(), 3u);
+    int pairs = 0;
+    for (const Unit* unit : n) {
+        if (unit->members.size() == 4) {
+            ++pairs;
+            EXPECT_EQ(unit->fingers, 4);
+            EXPECT_EQ(unit->left, "VSS");
+            EXPECT_EQ(unit->right, "VSS");
+            // inner node, shared Y with its contact, inner node
+            EXPECT_EQ(unit->contacted, (std::vector<bool>{false, true, false}));
+        } else {
+            EXPECT_EQ(unit->members.size(), 1u);   // the ENB inverter of two fingers
+            EXPECT_EQ(unit->contacted, (std::vector<bool>{true}));
+        }
+    }
+    EXPECT_EQ(pairs, 2);
+    // the fingers of the units fill the row
+    int fingers = 0;
+    for (const Unit* unit : n) fingers += unit->fingers;
+    EXPECT_EQ(fingers, split_rows(netlist).columns);
+}
+
+TEST(PlacementUnits, X1StackIsOneLegAndOddLegsStayAlone) {
+    auto units = placement_units(drive_netlist("TINV", 1));
+    auto n = row_units(units, MosType::N);
+    ASSERT_EQ(n.size(), 2u);
+    for (const Unit* unit : n)
+        if (unit->members.size() == 2) EXPECT_EQ(unit->contacted, (std::vector<bool>{false}));
+    // MUX2I_X1: the D0 and D1 legs have other gates, so they do not pair
+    auto mux = row_units(placement_units(drive_netlist("MUX2I", 1)), MosType::P);
+    EXPECT_EQ(mux.size(), 3u);
+}
+
+TEST(PlacementUnits, UnitsPlaceLikeTheirDevices) {
+    RuleTable rules = kit_rules();
+    UnitSizes sizes = read_unit_sizes(rules);
+    Template tmpl = single_height_template(rules, sizes);
+    CellSpec spec = load_spec(fs::path(IXSEL_SOURCE_DIR) / "tests" / "cases" / "drives" / "TINV_X2.toml");
+    Netlist netlist = build_netlist(spec, sizes);
+    PlacementSearch search(netlist, rules, tmpl, spec);
+    auto found = search.at(search.least_sites() + 1);
+    ASSERT_FALSE(found.empty());
+    // every leg keeps its inner node uncontacted between its two devices
+    for (const auto& placement : found)
+        for (size_t c = 0; c + 1 < placement.n.size(); ++c)
+            if (placement.n[c].right.rfind("n0_", 0) == 0) EXPECT_EQ(placement.n_junctions[c], Junction::Shared);
+}

@@ -157,3 +157,10 @@ TEST(Spec, PlacementCounts) {
     expect_refused(replaced(tinv_spec, "seed = 1\n", "seed = 1\nplacements_listed = 0\n"), "tinv_listed_0",
                    {"tinv_listed_0", "placements_listed", "positive count"});
 }
+
+TEST(Spec, AttemptCount) {
+    EXPECT_EQ(parse_spec(tinv_spec, "tinv").limits.attempts, 128);
+    EXPECT_EQ(parse_spec(replaced(tinv_spec, "seed = 1\n", "seed = 1\nattempts = 1\n"), "tinv_attempts").limits.attempts, 1);
+    expect_refused(replaced(tinv_spec, "seed = 1\n", "seed = 1\nattempts = 0\n"), "tinv_attempts_0",
+                   {"tinv_attempts_0", "attempts", "positive count"});
+}

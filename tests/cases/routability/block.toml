@@ -24,3 +24,7 @@ shared = ["S"]
 # Three-state drivers share bus nets, and driver j of every bus shares enable net j.
 [family.TINV]
 bus = { output = "Y", enable = "EN", drivers = 4 }
+
+# Three-state buffers share bus nets like the inverters.
+[family.TBUF]
+bus = { output = "Y", enable = "EN", drivers = 4 }

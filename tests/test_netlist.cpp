@@ -1,0 +1,84 @@
+#include <gtest/gtest.h>
+
+#include <map>
+#include <set>
+#include <string>
+
+#include "netlist.hpp"
+
+using namespace ixsel;
+
+namespace {
+
+UnitSizes unit_sizes() {
+    UnitSizes sizes;
+    sizes.nmos_width = 740;
+    sizes.pmos_width = 1120;
+    sizes.length = 130;
+    return sizes;
+}
+
+CellSpec spec(const std::string& family, int drive) {
+    CellSpec s;
+    s.family = family;
+    s.drive = drive;
+    s.name = family + "_X" + std::to_string(drive);
+    s.pins = family == "MUX2I" ? std::vector<std::string>{"D0", "D1", "S", "Y", "VDD", "VSS"}
+                               : std::vector<std::string>{"A", "EN", "Y", "VDD", "VSS"};
+    return s;
+}
+
+const Device& device(const Netlist& netlist, const std::string& name) {
+    for (const auto& d : netlist.devices)
+        if (d.name == name) return d;
+    throw std::runtime_error("no device " + name);
+}
+
+// the diffusion terminals on each net
+std::map<std::string, int> terminals(const Netlist& netlist) {
+    std::map<std::string, int> count;
+    for (const auto& d : netlist.devices) {
+        count[d.drain] += d.fingers;
+        count[d.source] += 1;
+    }
+    return count;
+}
+
+}  // namespace
+
+TEST(Netlist, X1KeepsItsDeviceNames) {
+    Netlist tinv = build_netlist(spec("TINV", 1), unit_sizes());
+    EXPECT_EQ(tinv.devices.size(), 6u);
+    EXPECT_EQ(device(tinv, "MN_A").drain, "n0");
+    EXPECT_EQ(device(tinv, "MN_EN").source, "n0");
+}
+
+TEST(Netlist, TinvAtX4IsFourLegsWithTheirOwnInnerNodes) {
+    Netlist tinv = build_netlist(spec("TINV", 4), unit_sizes());
+    std::set<std::string> inner;
+    for (int leg = 1; leg <= 4; ++leg) {
+        std::string k = "_" + std::to_string(leg);
+        const Device& a = device(tinv, "MN_A" + k);
+        const Device& en = device(tinv, "MN_EN" + k);
+        EXPECT_EQ(a.fingers, 1);
+        EXPECT_EQ(en.fingers, 1);
+        EXPECT_EQ(a.drain, "n0" + k);
+        EXPECT_EQ(en.source, "n0" + k);
+        EXPECT_EQ(en.drain, "Y");
+        EXPECT_EQ(device(tinv, "MP_EN" + k).source, "p0" + k);
+        inner.insert(a.drain);
+    }
+    EXPECT_EQ(inner.size(), 4u);
+    // an inner node joins exactly two diffusions, so it needs no contact and no wire
+    for (const auto& net : inner) EXPECT_EQ(terminals(tinv).at(net), 2) << net;
+    EXPECT_EQ(device(tinv, "MN_ENB").fingers, 2);   // the front end grows with the drive
+}
+
+TEST(Netlist, Mux2iAtX2HasTwoLegsInEachBranch) {
+    Netlist mux = build_netlist(spec("MUX2I", 2), unit_sizes());
+    EXPECT_EQ(mux.devices.size(), 2u + 2 * 8);
+    for (const char* net : {"n0_1", "n0_2", "n1_1", "n1_2", "p0_1", "p0_2", "p1_1", "p1_2"})
+        EXPECT_EQ(terminals(mux).at(net), 2) << net;
+    EXPECT_EQ(device(mux, "MP_D1S_2").gate, "SB");
+    EXPECT_NE(write_cdl(mux).find("MN_D0S_2 Y SB n0_2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1"), std::string::npos);
+}
