@@ -45,9 +45,10 @@ BLOCK_TIMES ?= $(BLOCK_WORK)/flow_time.toml
 RESOLVE := $(BUILD)/resolve
 DATASHEET_PYTHON ?= /usr/bin/python3
 DATASHEETS := $(BUILD)/datasheet
+DRIVE_CASES := $(sort $(wildcard tests/cases/drives/*.toml))
 
 .PHONY: all venv program cells cell-views cell extract liberty liberty-views views report release-report block block-flow block-report \
-  lane-sim resolve datasheets \
+  lane-sim resolve datasheets drives \
   routability check clean FORCE
 .DELETE_ON_ERROR:
 
@@ -159,6 +160,11 @@ datasheets: release-report
 	$(DATASHEET_PYTHON) scripts/datasheet.py $(CELLS) --out $(DATASHEETS) --gds-dir $(BUILD)/gds --lef-dir $(BUILD)/lef \
 	  --lib-tt $(BUILD)/lib/ixsel_tt.lib --lib-ss $(BUILD)/lib/ixsel_ss.lib --values $(SKEW_VALUES)
 
+# the drive cases above X1, built with the default count limits and judged against signoff/pending
+drives: program
+	$(PYTHON) scripts/drive_cases.py $(BUILD)/reports/units.md $(DRIVE_CASES) --ixsel $(IXSEL) --out $(BUILD)/drives \
+	  --workers $(WORKERS)
+
 # committed views and reports from the built ones
 views: cells liberty report release-report block-report resolve
 	mkdir -p cdl lef lib verilog reports
@@ -178,7 +184,7 @@ routability: cells
 	$(PYTHON) tests/routability.py $(BUILD)/lef
 
 # unit tests, sign-off and the pending list
-check: all release-report block-report resolve datasheets
+check: all release-report block-report resolve datasheets drives
 	@status=0; \
 	echo "ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS)"; \
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(WORKERS) || status=1; \
