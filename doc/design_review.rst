@@ -52,9 +52,11 @@ names its row in signoff/pending, which ``make check`` prints on every CI run.
        as constraints. The fingers of one device are placed as one group. The largest shape is
        timed first.
      - tests/test_route_tbuf.py places and routes a TBUF-shaped netlist of 68 fingers within the
-       count limits of its spec, and signoff's drc judges every routed cell. The Boolean placement
-       model places it; routing on the greedy rows does not succeed yet, and that miss stands as
-       ``miss:route_tbuf_x16``.
+       count limits of its spec, and signoff's drc judges every routed cell. The placement model of
+       units places it; routing on the greedy rows does not succeed yet, and that miss stands as
+       ``miss:route_tbuf_x16``. The drive cases of tests/cases/drives (``make drives``) place the
+       TBUF_X8 and TBUF_X16 shapes with the default limits and stop in routing, as
+       ``miss:drive_tbuf_x8`` and ``miss:drive_tbuf_x16``.
    * - 5
      - The power grid puts a Metal2 pad on every rail under a TopMetal1 stripe. A double-height
        cell crosses its middle VDD rail in Metal2, so one placed under a stripe shorts to VDD.

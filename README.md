@@ -44,6 +44,7 @@ that everything that failed stands on the pending list.
 | `make lane-sim` | simulates the routed lane bit by bit with Icarus Verilog |
 | `make block-report` | writes build/reports/block.md: area, wire length, slack at tt and ss and the flow's wall time of each file in BLOCK_TIMES (build/block/flow_time.toml unless given) |
 | `make datasheets` | writes build/datasheet/CELL.pdf, one A4 page a cell, from the built views and the skew values of `make release-report` |
+| `make drives` | builds the drive cases of tests/cases/drives with the default limits, judges the routed ones with drc and the routability test, and writes build/reports/units.md |
 | `make resolve` | runs the independent placement check of check/ and writes build/reports/resolve.md |
 | `make routability` | routes the built cells in a dense block beside kit cells with OpenROAD |
 | `make check` | runs ctest and `signoff run signoff/ixsel.toml`, then prints signoff/pending |
@@ -95,6 +96,21 @@ scripts/datasheet.py draws the page with matplotlib from Debian's python3-matplo
 .ci/run installs, so it runs under /usr/bin/python3 (DATASHEET_PYTHON). The layout is drawn by
 scripts/datasheet_layout.py under PYTHON_EXE, which has the klayout module. A missing or garbled
 Liberty, GDS or LEF stops the script with the file's name and leaves no PDF.
+
+## Drives above X1
+
+A stacked output at Xn is n legs, copies of the X1 stack with their own inner nodes, and the z3
+placement places units: a leg, a mirrored pair of legs, or a device of several fingers, as
+doc/template.rst describes. No cell above X1 is in the library yet. The drive cases under
+tests/cases/drives (TINV_X2, TINV_X4, MUX2I_X2, MUX2I_X4 and the output shapes of TBUF_X8 and
+TBUF_X16, all at single height) are built by `make drives`, which `make check` runs, with the default
+count limits of a cell spec. A routed case faces signoff's drc on a scratch configuration and the
+routability test, and a case that fails anywhere must stand in signoff/pending as miss:drive_CASE.
+build/reports/units.md gives each case's z3 counts, wall time, width and lower bound.
+
+At commit 6dd0181 every case places. TINV_X2 routes at 9 sites (its lower bound is 7) and passes drc
+and the routability test. The other five stop in routing after the 128 attempts of the default
+limits, because the units do not yet bring their own Metal1 comb and poly strap (plan:unit_straps).
 
 ## Independent placement check
 
