@@ -108,9 +108,12 @@ count limits of a cell spec. A routed case faces signoff's drc on a scratch conf
 routability test, and a case that fails anywhere must stand in signoff/pending as miss:drive_CASE.
 build/reports/units.md gives each case's z3 counts, wall time, width and lower bound.
 
-At commit 6dd0181 every case places. TINV_X2 routes at 9 sites (its lower bound is 7) and passes drc
+At commit fc9feb0 every case places. TINV_X2 routes at 9 sites (its lower bound is 7) and passes drc
 and the routability test. The other five stop in routing after the 128 attempts of the default
 limits, because the units do not yet bring their own Metal1 comb and poly strap (plan:unit_straps).
+On a fresh clone of that commit under `taskset -c 0,1`, `make drives` took 1663 s of wall time with
+two workers (MUX2I_X4 alone 904 s), and 934 s under `taskset -c 2-7` with six, from
+build/reports/units.md of each run. The counts were the same in both runs.
 
 ## Independent placement check
 
