@@ -147,4 +147,6 @@ changes no view.
      - sg13g2_einvn_2, 9 sites; sg13g2_ebufn_2, 10 sites
 
 The widths, counts and placements tried are those of `make` at the commit that added this section,
-and reports/cells.md lists the widths from the built LEFs.
+and reports/cells.md lists the widths from the built LEFs. With placement units (commit 64e292a) the
+lists are shorter and MUX2I_X1 routes at the 20th placement tried, with the same layout and width as
+before; TINV_X1 is unchanged.

@@ -144,15 +144,9 @@ struct CellInput {
 };
 
 double lef_area_um2(const fs::path& lef, const std::string& cell) {
-    std::ifstream in(lef);
-    if (!in) throw InputError(lef.string() + ": missing LEF of " + cell);
-    static const std::regex size(R"(^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;)");
-    std::string line;
-    while (std::getline(in, line)) {
-        std::smatch match;
-        if (std::regex_search(line, match, size)) return std::stod(match[1]) * std::stod(match[2]);
-    }
-    throw InputError(lef.string() + ": no SIZE of " + cell);
+    if (!fs::is_regular_file(lef)) throw InputError(lef.string() + ": missing LEF of " + cell);
+    auto size = lef_numbers(lef, "MACRO", cell, "SIZE", "\\s+([0-9.]+)\\s+BY\\s+([0-9.]+)");
+    return size[0] * size[1];
 }
 
 std::string lower(std::string text) {
@@ -160,11 +154,7 @@ std::string lower(std::string text) {
     return text;
 }
 
-std::string number(double value) {
-    std::ostringstream out;
-    out << std::setprecision(6) << value;
-    return out.str();
-}
+std::string number(double value) { return six_digits(value); }
 
 double ramp_ns(double slew_ns) { return slew_ns / 0.6; }
 
@@ -439,6 +429,12 @@ EdgeMeasure edge_measure(const Job& job, const std::string& key, const Transient
 }
 
 }  // namespace
+
+std::string six_digits(double value) {
+    std::ostringstream out;
+    out << std::setprecision(6) << value;
+    return out.str();
+}
 
 CharResult characterise(const CharOptions& options) {
     auto wall_start = std::chrono::steady_clock::now();

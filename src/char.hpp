@@ -73,6 +73,9 @@ struct EdgeMeasure {
     double delay = 0, slew = 0, energy = 0;
 };
 
+// A number with six significant digits, as the decks and the Liberty write it.
+std::string six_digits(double value);
+
 // Whether Y ends within settle_share of VDD of the rail that its edge goes to.
 inline constexpr double settle_share = 0.1;
 bool settled(double y_end, bool y_rises, double vdd);

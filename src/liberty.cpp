@@ -1,7 +1,6 @@
 #include "liberty.hpp"
 
 #include <cmath>
-#include <iomanip>
 #include <sstream>
 
 #include "rules.hpp"
@@ -10,11 +9,7 @@ namespace ixsel {
 
 namespace {
 
-std::string number(double value) {
-    std::ostringstream out;
-    out << std::setprecision(6) << value;
-    return out.str();
-}
+std::string number(double value) { return six_digits(value); }
 
 std::string list(const std::vector<double>& values) {
     std::string text;

@@ -2,7 +2,9 @@
 
 #include <algorithm>
 
+#include "netlist.hpp"
 #include "rules.hpp"
+#include "spec.hpp"
 
 namespace ixsel {
 
@@ -61,8 +63,10 @@ CellLogic family_logic(const std::string& family, const std::vector<std::string>
     }
     std::vector<std::string> sorted = inputs, expected;
     std::sort(sorted.begin(), sorted.end());
-    if (family == "MUX2I") expected = {"D0", "D1", "S"};
-    else expected = {"A", "EN"};
+    for (const auto& known : families())
+        if (family == known.name)
+            for (const auto& port : known.ports)
+                if (!Netlist::is_supply(port) && port != logic.output) expected.push_back(port);
     if (sorted != expected) throw InputError("the " + family + " family has inputs other than the spec's");
     return logic;
 }

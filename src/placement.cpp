@@ -268,8 +268,6 @@ public:
     PlacementModel(const Netlist& netlist, const RuleTable& rules, const Template& tmpl, const CellSpec& spec)
         : netlist_(netlist), rules_(rules), tmpl_(tmpl), spec_(spec), rows_(split_rows(netlist)),
           units_(placement_units(netlist)), solver_(ctx_) {
-        for (size_t u = 0; u < units_.size(); ++u)
-            for (const auto& member : units_[u].members) unit_of_[member.device] = static_cast<int>(u);
         const Pitches& p = rules.pitches;
         if (!(p.uncontacted <= p.contacted && p.contacted <= p.diffusion_break))
             throw InputError("the pitches of the rule table are not in the order shared, contacted, break");
@@ -335,7 +333,6 @@ private:
     const CellSpec& spec_;
     RowDevices rows_;
     std::vector<Unit> units_;
-    std::map<int, int> unit_of_;                   // device to unit
     z3::context ctx_;
     z3::solver solver_;
     std::map<int, std::vector<z3::expr>> starts_;  // by unit: one Boolean for each first column

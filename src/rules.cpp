@@ -31,18 +31,6 @@ std::string lef_block(const std::filesystem::path& path, const std::string& kind
     return match[1].str();
 }
 
-// the numbers after KEY in a LEF block, as PATTERN captures them
-std::vector<double> lef_numbers(const std::filesystem::path& path, const std::string& kind, const std::string& name,
-                                const std::string& key, const std::string& pattern) {
-    std::string body = lef_block(path, kind, name);
-    std::smatch match;
-    if (!std::regex_search(body, match, std::regex(key + pattern)))
-        throw InputError(path.string() + ": " + kind + " " + name + " has no " + key);
-    std::vector<double> numbers;
-    for (size_t i = 1; i < match.size(); ++i) numbers.push_back(std::stod(match[i].str()));
-    return numbers;
-}
-
 void read_site(RuleTable& rules, const std::filesystem::path& path, const std::string& name) {
     auto size = lef_numbers(path, "SITE", name, "SIZE", "\\s+([0-9.]+)\\s+BY\\s+([0-9.]+)");
     rules.site_name = name;
@@ -55,6 +43,18 @@ Coord read_layer_pitch(const std::filesystem::path& path, const std::string& lay
 }
 
 }  // namespace
+
+std::vector<double> lef_numbers(const std::filesystem::path& path, const std::string& kind, const std::string& name,
+                                const std::string& key, const std::string& pattern) {
+    std::string body = lef_block(path, kind, name);
+    std::smatch match;
+    if (!std::regex_search(body, match, std::regex(key + pattern)))
+        throw InputError(path.string() + ": " + kind + " " + name + " has no " + key);
+    std::vector<double> numbers;
+    for (size_t i = 1; i < match.size(); ++i) numbers.push_back(std::stod(match[i].str()));
+    return numbers;
+}
+
 
 double RuleTable::value(const std::string& key) const {
     auto it = values.find(key);

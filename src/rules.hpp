@@ -61,6 +61,9 @@ inline constexpr const char* cell_lef = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdc
 }  // namespace kit_files
 
 // Parsers, exposed for tests.
+// The numbers after KEY in a LEF block such as MACRO NAME ... END NAME, as PATTERN captures them.
+std::vector<double> lef_numbers(const std::filesystem::path& path, const std::string& kind, const std::string& name,
+                                const std::string& key, const std::string& pattern);
 std::map<std::string, double> parse_rule_values(const std::filesystem::path& path);
 std::map<std::string, LayerNumber> parse_layer_properties(const std::filesystem::path& path);
 Pitches derive_pitches(const RuleTable& rules);

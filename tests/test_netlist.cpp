@@ -4,29 +4,16 @@
 #include <set>
 #include <string>
 
+#include "cell_specs.hpp"
 #include "netlist.hpp"
 
 using namespace ixsel;
 
 namespace {
 
-UnitSizes unit_sizes() {
-    UnitSizes sizes;
-    sizes.nmos_width = 740;
-    sizes.pmos_width = 1120;
-    sizes.length = 130;
-    return sizes;
-}
+UnitSizes unit_sizes() { return cases::inverter_sizes(); }
 
-CellSpec spec(const std::string& family, int drive) {
-    CellSpec s;
-    s.family = family;
-    s.drive = drive;
-    s.name = family + "_X" + std::to_string(drive);
-    s.pins = family == "MUX2I" ? std::vector<std::string>{"D0", "D1", "S", "Y", "VDD", "VSS"}
-                               : std::vector<std::string>{"A", "EN", "Y", "VDD", "VSS"};
-    return s;
-}
+CellSpec spec(const std::string& family, int drive) { return cases::family_spec(family, drive); }
 
 const Device& device(const Netlist& netlist, const std::string& name) {
     for (const auto& d : netlist.devices)

@@ -6,6 +6,7 @@
 #include <tuple>
 #include <vector>
 
+#include "cell_specs.hpp"
 #include "netlist.hpp"
 #include "placement.hpp"
 #include "rules.hpp"
@@ -263,17 +264,7 @@ TEST(Placement, SearchIndependentOfSeed) {
 namespace {
 
 Netlist drive_netlist(const std::string& family, int drive) {
-    CellSpec spec;
-    spec.family = family;
-    spec.drive = drive;
-    spec.name = family + "_X" + std::to_string(drive);
-    spec.pins = family == "MUX2I" ? std::vector<std::string>{"D0", "D1", "S", "Y", "VDD", "VSS"}
-                                  : std::vector<std::string>{"A", "EN", "Y", "VDD", "VSS"};
-    UnitSizes sizes;
-    sizes.nmos_width = 740;
-    sizes.pmos_width = 1120;
-    sizes.length = 130;
-    return build_netlist(spec, sizes);
+    return build_netlist(cases::family_spec(family, drive), cases::inverter_sizes());
 }
 
 std::vector<const Unit*> row_units(const std::vector<Unit>& units, MosType type) {

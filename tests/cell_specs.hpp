@@ -1,0 +1,31 @@
+// Specs and unit sizes of the families at any drive, for the unit tests that need no kit.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "netlist.hpp"
+#include "spec.hpp"
+
+namespace ixsel::cases {
+
+inline CellSpec family_spec(const std::string& family, int drive) {
+    CellSpec spec;
+    spec.family = family;
+    spec.drive = drive;
+    spec.name = family + "_X" + std::to_string(drive);
+    spec.pins = family == "MUX2I" ? std::vector<std::string>{"D0", "D1", "S", "Y", "VDD", "VSS"}
+                                  : std::vector<std::string>{"A", "EN", "Y", "VDD", "VSS"};
+    return spec;
+}
+
+// the finger sizes of sg13g2_inv_1
+inline UnitSizes inverter_sizes() {
+    UnitSizes sizes;
+    sizes.nmos_width = 740;
+    sizes.pmos_width = 1120;
+    sizes.length = 130;
+    return sizes;
+}
+
+}  // namespace ixsel::cases
