@@ -1,6 +1,6 @@
 # ixsel library: program, cells, views, report and checks
 
-CELLS := MUX2I_X1 TINV_X1
+CELLS := MUX2I_X1 TINV_X1 TBUF_X8
 KIT := ihp-sg13g2
 PLACER := z3
 WORKERS ?= $(shell nproc)
@@ -32,6 +32,7 @@ Z3_ROOT = $$(ls -d $(CURDIR)/$(VENV)/lib/python3*/site-packages/z3 | head -n 1)
 
 cell_report = $(BUILD)/reports/$(1).json
 CELL_DONE := $(foreach cell,$(CELLS),$(call cell_report,$(cell)))
+SITES_LEF := $(BUILD)/lef/ixsel_sites.lef
 EXTRACTED := $(BUILD)/extracted
 CELL_NETLISTS := $(foreach cell,$(CELLS),$(EXTRACTED)/$(cell).spice)
 LIBERTY := $(BUILD)/lib/ixsel_tt.lib $(BUILD)/lib/ixsel_ss.lib
@@ -84,7 +85,11 @@ $(IXSEL): $(VENV_DONE) $(if $(PROGRAM_BUILT),,FORCE)
 cells: $(IXSEL)
 	$(MAKE) --no-print-directory -j $(WORKERS) PROGRAM_BUILT=1 cell-views
 
-cell-views: $(CELL_DONE)
+cell-views: $(CELL_DONE) $(SITES_LEF)
+
+# the double-height site
+$(SITES_LEF): $(IXSEL)
+	$(IXSEL) sites --out $@ --kit $(KIT) --pdk-root $(PDK_ROOT)
 
 $(call cell_report,%): cells/%.toml $(IXSEL)
 	$(IXSEL) build --spec $< --out $(BUILD) --kit $(KIT) --pdk-root $(PDK_ROOT) --placer $(PLACER)

@@ -150,3 +150,24 @@ The widths, counts and placements tried are those of `make` at the commit that a
 and reports/cells.md lists the widths from the built LEFs. With placement units (commit 64e292a) the
 lists are shorter and MUX2I_X1 routes at the 20th placement tried, with the same layout and width as
 before; TINV_X1 is unchanged.
+
+Unit straps
+-----------
+
+Before the router starts, each unit brings its own wiring where it fits (src/router.cpp,
+build_straps):
+
+- a Metal1 comb over the unit's contacts of one net other than a supply, when it has two or more: the
+  contacts take their inner place and a bar of Metal1 as wide as M1.a runs along their inner ends;
+- a poly strap over the unit's gates of one net, when it has two or more: a bar of GatPoly as wide as
+  Gat.a at the pad level of the unit's row, or, where that does not fit, in the middle of the gap, with
+  each gate that ends at its pad level drawn on to it.
+
+The pad-level straps of every unit come first and the straps in the middle of the gap after them,
+because a strap in the middle of the gap comes 130 nm from the pad-level straps of both rows, under
+Gat.b (180 nm). A strap is left out when it would conflict with another net, leave a contact of
+another net no place, or break a rule within its own net, and the router then joins those contacts
+and gates itself. The router sees a strap, with the contacts and gates that it takes in, as one
+terminal. An X1 stack has one contact and one gate of each net, so the X1 cells have no straps, and
+their GDS is the same byte for byte as before the straps. tests/test_straps.cpp holds the combs and
+straps of TBUF_X8's folded output and the strap that MUX2I_X2 leaves out.

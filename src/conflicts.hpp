@@ -14,6 +14,7 @@ namespace ixsel {
 struct NetRect {
     Layer layer;
     Rect rect;
+    bool operator==(const NetRect& other) const { return layer == other.layer && rect == other.rect; }
 };
 
 struct LayerRules {

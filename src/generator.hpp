@@ -23,8 +23,9 @@ struct BuildOptions {
 struct BuildResult {
     CellSpec spec;
     Netlist netlist;
-    Placement placement;
+    Placement placement;              // of a double-height cell: the wider half's
     Placement greedy;
+    std::vector<Placement> halves, greedy_halves;  // lower and upper half of a double-height cell
     RoutingResult routing;
     Geometry geometry;
     int placements_tried = 0;

@@ -98,7 +98,19 @@ Frame build_frame(const Placement& pl, const Netlist& netlist, const Template& t
         }
     }
     for (int c = 0; c < columns; ++c) frame.gates.push_back({c, pl.x[c], pl.n[c].gate, pl.p[c].gate});
-    (void)netlist;
+
+    for (const Unit& unit : placement_units(netlist)) {
+        const auto& placed = unit.type == MosType::N ? pl.n_devices : pl.p_devices;
+        UnitSpan span{unit.type, columns, -1};
+        for (const auto& member : unit.members)
+            for (const auto& item : placed)
+                if (item.device == member.device) {
+                    span.first = std::min(span.first, item.start);
+                    span.last = std::max(span.last, item.start + netlist.devices[item.device].fingers - 1);
+                }
+        // the greedy placer may part a unit's devices; such a unit gets no straps
+        if (span.last - span.first + 1 == unit.fingers) frame.units.push_back(span);
+    }
     return frame;
 }
 
@@ -119,15 +131,8 @@ std::vector<Shape> gate_poly(const Frame& frame, const RuleTable& rules) {
     return shapes;
 }
 
-Geometry draw_cell(const std::string& cell, const Frame& frame, const std::vector<NetRoute>& routes,
-                   const Netlist& netlist, const RuleTable& rules) {
-    Geometry g;
-    g.cell = cell;
-    g.width = frame.width;
-    g.height = frame.height;
-    draw_template(g, frame.tmpl, rules, frame.width);
-    const Template& t = frame.tmpl;
-
+void draw_devices_and_routes(Geometry& g, const Frame& frame, const std::vector<NetRoute>& routes, const Netlist& netlist,
+                             const RuleTable& rules) {
     // diffusions and the supply contacts; the router places the others
     for (const auto& r : frame.n_diffusions) g.add(Layer::Activ, r);
     for (const auto& r : frame.p_diffusions) g.add(Layer::Activ, r);
@@ -149,6 +154,17 @@ Geometry draw_cell(const std::string& cell, const Frame& frame, const std::vecto
                                 route.net});
         }
     }
+}
+
+Geometry draw_cell(const std::string& cell, const Frame& frame, const std::vector<NetRoute>& routes,
+                   const Netlist& netlist, const RuleTable& rules) {
+    Geometry g;
+    g.cell = cell;
+    g.width = frame.width;
+    g.height = frame.height;
+    draw_template(g, frame.tmpl, rules, frame.width);
+    const Template& t = frame.tmpl;
+    draw_devices_and_routes(g, frame, routes, netlist, rules);
     Coord rail_half = t.rail_width / 2;
     g.add(Layer::Metal1Pin, {0, -rail_half, frame.width, rail_half}, "VSS");
     g.add(Layer::Metal1Pin, {0, t.height - rail_half, frame.width, t.height + rail_half}, "VDD");

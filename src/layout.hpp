@@ -34,13 +34,21 @@ struct GateColumn {
     std::string n_net, p_net;  // gate nets of the N and the P finger
 };
 
-// The placed devices before routing: diffusions, contacts and gate columns.
+// The columns of one placement unit in its row. A unit's diffusion is unbroken, so its contacts of one net
+// may be joined by a Metal1 comb and its gates of one net by a poly strap.
+struct UnitSpan {
+    MosType row = MosType::N;
+    int first = 0, last = 0;
+};
+
+// The placed devices before routing: diffusions, contacts, gate columns and the units' spans.
 struct Frame {
     Coord width = 0, height = 0;
     Template tmpl;
     std::vector<Rect> n_diffusions, p_diffusions;
     std::vector<ContactColumn> contacts;
     std::vector<GateColumn> gates;
+    std::vector<UnitSpan> units;
 };
 
 Frame build_frame(const Placement& placement, const Netlist& netlist, const Template& tmpl, const RuleTable& rules);
@@ -57,6 +65,10 @@ struct NetRoute {
     Rect pin;                     // Metal1 rectangle that offers the block router its access (ports only)
     long long cost = 0;
 };
+
+// Diffusions, supply contacts, gate poly, routes and signal pins of a frame, without the template.
+void draw_devices_and_routes(Geometry& geometry, const Frame& frame, const std::vector<NetRoute>& routes,
+                             const Netlist& netlist, const RuleTable& rules);
 
 Geometry draw_cell(const std::string& cell, const Frame& frame, const std::vector<NetRoute>& routes,
                    const Netlist& netlist, const RuleTable& rules);

@@ -6,6 +6,8 @@
 #include <sstream>
 #include <vector>
 
+#include "double_height.hpp"
+
 namespace ixsel {
 
 namespace {
@@ -111,6 +113,23 @@ std::string write_lef(const Geometry& geometry, const Netlist& netlist, const Ru
     }
 
     out << "END " << cell << "\n\n";
+    out << "END LIBRARY\n";
+    return out.str();
+}
+
+std::string write_sites_lef(const RuleTable& rules) {
+    if (rules.site_width <= 0 || rules.site_height <= 0) throw InputError("no site size in the rule table");
+    std::ostringstream out;
+    out << "# ixsel_sites.lef: written by ixsel from the kit's " << rules.site_name << "\n";
+    out << "VERSION 5.7 ;\n";
+    out << "BUSBITCHARS \"[]\" ;\n";
+    out << "DIVIDERCHAR \"/\" ;\n";
+    out << "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n";
+    out << "SITE " << double_site_name << "\n";
+    out << "  CLASS CORE ;\n";
+    out << "  SYMMETRY Y ;\n";
+    out << "  SIZE " << microns(rules.site_width) << " BY " << microns(2 * rules.site_height) << " ;\n";
+    out << "END " << double_site_name << "\n\n";
     out << "END LIBRARY\n";
     return out.str();
 }

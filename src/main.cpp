@@ -1,5 +1,7 @@
 // ixsel: generates selector and three-state cells for IHP SG13G2.
 #include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <sched.h>
 
@@ -7,6 +9,7 @@
 
 #include "char.hpp"
 #include "generator.hpp"
+#include "lef.hpp"
 
 int main(int argc, char** argv) {
     CLI::App app{"ixsel: selector and three-state cells for IHP SG13G2"};
@@ -21,6 +24,12 @@ int main(int argc, char** argv) {
     build->add_option("--kit", options.kit, "process kit under the PDK root")->capture_default_str();
     build->add_option("--pdk-root", root, "PDK root (default: $PDK_ROOT)");
     build->add_option("--placer", options.placer, "z3 or greedy")->capture_default_str();
+
+    std::filesystem::path sites_out = "build/lef/ixsel_sites.lef";
+    auto* sites = app.add_subcommand("sites", "write the LEF of the double-height site");
+    sites->add_option("--out", sites_out, "output file")->capture_default_str();
+    sites->add_option("--kit", options.kit, "process kit under the PDK root")->capture_default_str();
+    sites->add_option("--pdk-root", root, "PDK root (default: $PDK_ROOT)");
 
     ixsel::CharOptions char_options;
     cpu_set_t allowed;
@@ -43,6 +52,20 @@ int main(int argc, char** argv) {
     }
     options.pdk_root = root;
     char_options.pdk_root = root;
+    if (*sites) {
+        try {
+            std::string text = ixsel::write_sites_lef(ixsel::load_rules(options.kit, options.pdk_root));
+            std::filesystem::create_directories(sites_out.parent_path().empty() ? "." : sites_out.parent_path());
+            std::ofstream out(sites_out);
+            out << text;
+            out.close();
+            if (!out) throw ixsel::InputError("cannot write " + sites_out.string());
+        } catch (const std::exception& error) {
+            std::cerr << "ixsel: error: " << error.what() << "\n";
+            return 1;
+        }
+        return 0;
+    }
     if (*characterise) {
         try {
             auto result = ixsel::characterise(char_options);

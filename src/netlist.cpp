@@ -67,7 +67,9 @@ void build_tinv(Netlist& n, int drive, const UnitSizes& s) {
     n.outputs = {"Y"};
 }
 
-// A NAND of A and EN drives the pull-up, a NOR of A and ENB the pull-down.
+// A NAND of A and EN drives the pull-up, a NOR of A and ENB the pull-down, and the output pair is two folded
+// devices of one finger a drive. The front end grows with the drive: its stacked sides are legs with their own
+// inner nodes, and its parallel sides devices of as many fingers.
 void build_tbuf(Netlist& n, int drive, const UnitSizes& s) {
     int gate = std::max(1, drive / 4);
     int inverter = std::max(1, drive / 8);
@@ -75,12 +77,15 @@ void build_tbuf(Netlist& n, int drive, const UnitSizes& s) {
     add(n, "MP_ENB", MosType::P, "ENB", "EN", "VDD", s, inverter);
     add(n, "MP_NA", MosType::P, "PG", "A", "VDD", s, gate);
     add(n, "MP_NEN", MosType::P, "PG", "EN", "VDD", s, gate);
-    add(n, "MN_NA", MosType::N, "PG", "A", "n0", s, gate);
-    add(n, "MN_NEN", MosType::N, "n0", "EN", "VSS", s, gate);
-    add(n, "MP_RA", MosType::P, "p0", "A", "VDD", s, gate);
-    add(n, "MP_RENB", MosType::P, "NG", "ENB", "p0", s, gate);
     add(n, "MN_RA", MosType::N, "NG", "A", "VSS", s, gate);
     add(n, "MN_RENB", MosType::N, "NG", "ENB", "VSS", s, gate);
+    for (int leg = 1; leg <= gate; ++leg) {
+        std::string k = gate == 1 ? "" : "_" + std::to_string(leg);
+        add(n, "MN_NA" + k, MosType::N, "PG", "A", "n0" + k, s, 1);
+        add(n, "MN_NEN" + k, MosType::N, "n0" + k, "EN", "VSS", s, 1);
+        add(n, "MP_RA" + k, MosType::P, "p0" + k, "A", "VDD", s, 1);
+        add(n, "MP_RENB" + k, MosType::P, "NG", "ENB", "p0" + k, s, 1);
+    }
     add(n, "MP_OUT", MosType::P, "Y", "PG", "VDD", s, drive);
     add(n, "MN_OUT", MosType::N, "Y", "NG", "VSS", s, drive);
     n.inputs = {"A", "EN"};

@@ -56,6 +56,14 @@ struct NetTask {
     std::vector<PinStrip> pin_strips;
 };
 
+// A unit's own wiring, drawn before routing: a Metal1 comb over its contacts of one net, or a poly strap
+// over its gates of one net. The router sees the strap and everything that it touches as one terminal.
+struct Strap {
+    std::string net;
+    std::vector<NetRect> shapes;
+    std::vector<int> contacts;  // indices of the frame's contact columns whose inner place the comb takes
+};
+
 struct Candidate {
     NetRoute route;
     std::set<int> edges;
@@ -94,6 +102,7 @@ public:
         : frame_(frame), netlist_(netlist), rules_(rules), spec_(spec), r_(routing_rules(rules)) {}
 
     RoutingResult run();
+    std::vector<NetRoute> straps();
 
 private:
     const Frame& frame_;
@@ -107,8 +116,13 @@ private:
     std::vector<NetTask> tasks_;
     std::vector<std::vector<NetRect>> edge_cache_;  // edge_shapes by edge id
 
+    std::vector<Strap> straps_;
+    std::set<std::pair<int, int>> dropped_;  // (contact column, place) that a comb of another net rules out
+
     void build_grid();
     void build_fixed();
+    void build_straps();
+    bool add_strap(Strap strap);
     void build_tasks();
     std::map<std::string, std::vector<NetRect>> others_;  // the fixed shapes of every other net, by net
     const std::vector<NetRect>& others(const std::string& net);
@@ -210,6 +224,143 @@ void Router::build_fixed() {
     }
 }
 
+// Straps of each unit, in the order of the units: first the combs, then the poly straps. A strap that would
+// conflict with another net, leave a contact of another net with no place, or break a rule within its own
+// net is not drawn, and the router joins those terminals itself.
+void Router::build_straps() {
+    const Template& t = frame_.tmpl;
+    const int columns = static_cast<int>(frame_.gates.size());
+    Coord contact_half = r_.contact_size / 2;
+    Coord gate_half = rules_.pitches.gate_length / 2;
+    for (const UnitSpan& span : frame_.units) {
+        bool nmos = span.row == MosType::N;
+        // the unit's contacts lie from halfway to the gate before it to halfway to the gate after it
+        Coord low = span.first > 0 ? (frame_.gates[span.first - 1].x + frame_.gates[span.first].x) / 2 : -1;
+        Coord high = span.last + 1 < columns ? (frame_.gates[span.last].x + frame_.gates[span.last + 1].x) / 2 : frame_.width + 1;
+        std::map<std::string, std::vector<int>> by_net;
+        for (size_t i = 0; i < frame_.contacts.size(); ++i) {
+            const ContactColumn& column = frame_.contacts[i];
+            if (column.row != span.row || Netlist::is_supply(column.net) || column.x < low || column.x > high) continue;
+            by_net[column.net].push_back(static_cast<int>(i));
+        }
+        for (const auto& [net, members] : by_net) {
+            if (members.size() < 2) continue;
+            Strap comb{net, {}, members};
+            Coord x0 = frame_.width, x1 = 0;
+            Rect inner;
+            for (int i : members) {
+                const ContactPlace& place = frame_.contacts[i].places.back();
+                inner = place.metal;
+                comb.shapes.push_back({Layer::Metal1, place.metal});
+                for (const auto& contact : place.contacts) comb.shapes.push_back({Layer::Cont, contact});
+                x0 = std::min(x0, frame_.contacts[i].x - contact_half);
+                x1 = std::max(x1, frame_.contacts[i].x + contact_half);
+            }
+            // the bar runs along the inner end of the contacts' Metal1
+            Coord bar = r_.metal1.width;
+            comb.shapes.push_back({Layer::Metal1, nmos ? Rect{x0, inner.y1 - bar, x1, inner.y1} : Rect{x0, inner.y0, x1, inner.y0 + bar}});
+            add_strap(comb);
+        }
+    }
+
+    // Poly straps over the widest spans first, because the router joins neighbouring gates easily and distant
+    // ones hardly. A strap stands at the pad level of its row or else in the middle of the gap, 130 nm from
+    // the pad-level straps of both rows, which is under Gat.b, so a strap in the middle keeps those out.
+    struct GateStrap {
+        size_t unit;
+        std::string net;
+        std::vector<int> columns;
+    };
+    std::vector<GateStrap> wanted;
+    for (size_t u = 0; u < frame_.units.size(); ++u) {
+        const UnitSpan& span = frame_.units[u];
+        std::map<std::string, std::vector<int>> gates;
+        for (int c = span.first; c <= span.last; ++c) {
+            const GateColumn& gate = frame_.gates[c];
+            const std::string& net = span.row == MosType::N ? gate.n_net : gate.p_net;
+            if (!Netlist::is_supply(net)) gates[net].push_back(c);
+        }
+        for (const auto& [net, columns] : gates)
+            if (columns.size() >= 2) wanted.push_back({u, net, columns});
+    }
+    std::stable_sort(wanted.begin(), wanted.end(), [](const GateStrap& a, const GateStrap& b) {
+        return a.columns.back() - a.columns.front() > b.columns.back() - b.columns.front();
+    });
+    for (const auto& want : wanted) {
+        bool nmos = frame_.units[want.unit].row == MosType::N;
+        for (Coord level : {nmos ? t.pad_n_y : t.pad_p_y, t.gap_mid_y}) {
+            Strap strap{want.net, {}, {}};
+            Coord half = r_.poly.width / 2;
+            Coord x0 = frame_.gates[want.columns.front()].x - gate_half, x1 = frame_.gates[want.columns.back()].x + gate_half;
+            strap.shapes.push_back({Layer::GatPoly, {x0, level - half, x1, level + half}});
+            // a gate that ends at its pad level reaches up or down to the strap
+            for (int c : want.columns) {
+                const GateColumn& gate = frame_.gates[c];
+                if (gate.n_net == gate.p_net) continue;
+                Coord x = gate.x;
+                if (nmos && level > t.pad_n_y)
+                    strap.shapes.push_back({Layer::GatPoly, {x - gate_half, t.pad_n_y - half, x + gate_half, level + half}});
+                if (!nmos && level < t.pad_p_y)
+                    strap.shapes.push_back({Layer::GatPoly, {x - gate_half, level - half, x + gate_half, t.pad_p_y + half}});
+            }
+            if (add_strap(strap)) break;
+        }
+    }
+    others_.clear();
+}
+
+// Draws STRAP if it fits: no conflict with another net's shapes or straps, every contact of another net keeps a
+// place, every gate of another net keeps room for its poly pad, and no rule within its own net is broken.
+bool Router::add_strap(Strap strap) {
+    for (const auto& other : straps_)
+        if (other.net == strap.net && other.shapes == strap.shapes) return true;
+    std::vector<NetRect> obstacles;
+    for (const auto& [name, shapes] : fixed_)
+        if (name != strap.net) obstacles.insert(obstacles.end(), shapes.begin(), shapes.end());
+    if (nets_conflict(r_, strap.shapes, obstacles)) return false;
+    std::set<std::pair<int, int>> dropped = dropped_;
+    for (size_t i = 0; i < frame_.contacts.size(); ++i) {
+        const ContactColumn& column = frame_.contacts[i];
+        if (column.net == strap.net || Netlist::is_supply(column.net)) continue;
+        int kept = 0;
+        for (size_t p = 0; p < column.places.size(); ++p) {
+            std::vector<NetRect> place{{Layer::Metal1, column.places[p].metal}};
+            for (const auto& contact : column.places[p].contacts) place.push_back({Layer::Cont, contact});
+            if (nets_conflict(r_, strap.shapes, place)) dropped.insert({static_cast<int>(i), static_cast<int>(p)});
+            if (!dropped.count({static_cast<int>(i), static_cast<int>(p)})) ++kept;
+        }
+        if (kept == 0) return false;
+        // a comb takes the inner place of its own contacts, and no other strap may have ruled it out
+    }
+    for (int i : strap.contacts)
+        if (dropped.count({i, static_cast<int>(frame_.contacts[i].places.size()) - 1})) return false;
+    // every gate of another net keeps a place in the gap for its poly pad
+    const Template& t = frame_.tmpl;
+    for (const auto& shape : gate_poly(frame_, rules_)) {
+        if (shape.net == strap.net || Netlist::is_supply(shape.net)) continue;
+        Rect in_gap{shape.rect.x0, std::max(shape.rect.y0, t.pad_n_y), shape.rect.x1, std::min(shape.rect.y1, t.pad_p_y)};
+        std::vector<NetRect> near;
+        for (const auto& [name, shapes] : fixed_)
+            if (name != shape.net) near.insert(near.end(), shapes.begin(), shapes.end());
+        bool placed = false;
+        for (Coord y : grid_.ys) {
+            if (placed || y < in_gap.y0 || y > in_gap.y1) continue;
+            auto pad = contact_shapes((in_gap.x0 + in_gap.x1) / 2, y, true);
+            placed = !nets_conflict(r_, pad, strap.shapes) && !nets_conflict(r_, pad, near);
+        }
+        if (!placed) return false;
+    }
+    std::vector<NetRect> own = strap.shapes;
+    const auto& fixed = fixed_[strap.net];
+    own.insert(own.end(), fixed.begin(), fixed.end());
+    if (!first_net_issue(r_, own).what.empty()) return false;
+    dropped_ = dropped;
+    // a strap is fixed from now on: an obstacle to every other net and part of its own
+    fixed_[strap.net].insert(fixed_[strap.net].end(), strap.shapes.begin(), strap.shapes.end());
+    straps_.push_back(std::move(strap));
+    return true;
+}
+
 const std::vector<NetRect>& Router::others(const std::string& net) {
     auto found = others_.find(net);
     if (found != others_.end()) return found->second;
@@ -236,11 +387,51 @@ void Router::build_tasks() {
         return nodes;
     };
 
+    // Straps first: a strap, and the gates and contacts that it takes in, is one terminal. Straps of one net
+    // that touch share a terminal.
+    std::vector<int> group(straps_.size());
+    std::iota(group.begin(), group.end(), 0);
+    std::function<int(int)> find = [&](int i) { return group[i] == i ? i : group[i] = find(group[i]); };
+    auto touches = [&](const Strap& strap, const Rect& rect, Layer layer) {
+        for (const auto& shape : strap.shapes)
+            if (shape.layer == layer && (rects_overlap(shape.rect, rect) || rects_touch(shape.rect, rect))) return true;
+        return false;
+    };
+    for (size_t a = 0; a < straps_.size(); ++a)
+        for (size_t b = a + 1; b < straps_.size(); ++b) {
+            if (straps_[a].net != straps_[b].net) continue;
+            bool joined = false;
+            for (const auto& shape : straps_[b].shapes) joined = joined || touches(straps_[a], shape.rect, shape.layer);
+            if (joined) group[find(static_cast<int>(a))] = find(static_cast<int>(b));
+        }
+    const std::vector<Shape> gates = gate_poly(frame_, rules_);
+    for (const auto& shape : gates) {
+        int first = -1;
+        for (size_t s = 0; s < straps_.size(); ++s) {
+            if (straps_[s].net != shape.net || !touches(straps_[s], shape.rect, Layer::GatPoly)) continue;
+            if (first < 0) first = find(static_cast<int>(s));
+            else group[find(static_cast<int>(s))] = find(first);
+        }
+    }
+    std::map<int, std::set<int>> strap_nodes;  // by group
+    std::map<int, int> contact_group;          // contact column -> group
+    for (size_t s = 0; s < straps_.size(); ++s) {
+        auto& nodes = strap_nodes[find(static_cast<int>(s))];
+        for (const auto& shape : straps_[s].shapes) {
+            if (shape.layer != Layer::Metal1 && shape.layer != Layer::GatPoly) continue;
+            for (int n : nodes_on(shape.layer == Layer::Metal1 ? metal1 : poly, shape.rect)) nodes.insert(n);
+        }
+        for (int i : straps_[s].contacts) contact_group[i] = find(static_cast<int>(s));
+    }
+
     // diffusion contacts on Metal1, at either height
-    for (const auto& column : frame_.contacts) {
-        if (Netlist::is_supply(column.net)) continue;
+    for (size_t i = 0; i < frame_.contacts.size(); ++i) {
+        const ContactColumn& column = frame_.contacts[i];
+        if (Netlist::is_supply(column.net) || contact_group.count(static_cast<int>(i))) continue;
         Terminal terminal;
-        for (const auto& place : column.places) {
+        for (size_t p = 0; p < column.places.size(); ++p) {
+            if (dropped_.count({static_cast<int>(i), static_cast<int>(p)})) continue;
+            const ContactPlace& place = column.places[p];
             Option option{nodes_on(metal1, place.metal), {{Layer::Metal1, place.metal}}};
             for (const auto& contact : place.contacts) option.shapes.push_back({Layer::Cont, contact});
             if (option.nodes.empty()) throw InputError(netlist_.cell + ": no grid node on the contacts of " + column.net);
@@ -250,13 +441,20 @@ void Router::build_tasks() {
     }
     // gate poly where it lies in the gap between the rows
     const Template& t = frame_.tmpl;
-    for (const auto& shape : gate_poly(frame_, rules_)) {
+    for (const auto& shape : gates) {
         if (Netlist::is_supply(shape.net)) continue;
         Rect in_gap{shape.rect.x0, std::max(shape.rect.y0, t.pad_n_y), shape.rect.x1, std::min(shape.rect.y1, t.pad_p_y)};
-        Terminal terminal{{Option{nodes_on(poly, in_gap), {}}}};
-        if (terminal.options.front().nodes.empty())
-            throw InputError(netlist_.cell + ": no grid node on the gate poly of " + shape.net);
-        task(shape.net).terminals.push_back(terminal);
+        std::vector<int> nodes = nodes_on(poly, in_gap);
+        if (nodes.empty()) throw InputError(netlist_.cell + ": no grid node on the gate poly of " + shape.net);
+        std::optional<int> strapped;
+        for (size_t s = 0; s < straps_.size(); ++s)
+            if (straps_[s].net == shape.net && touches(straps_[s], shape.rect, Layer::GatPoly)) strapped = find(static_cast<int>(s));
+        if (strapped) strap_nodes[*strapped].insert(nodes.begin(), nodes.end());
+        else task(shape.net).terminals.push_back(Terminal{{Option{nodes, {}}}});
+    }
+    for (const auto& [g, nodes] : strap_nodes) {
+        if (nodes.empty()) throw InputError(netlist_.cell + ": no grid node on the strap of " + straps_[g].net);
+        task(straps_[g].net).terminals.push_back(Terminal{{Option{std::vector<int>(nodes.begin(), nodes.end()), {}}}});
     }
 
     // Pin shapes: a Metal1 rectangle that holds a Via1 landing in more than one place, free of other nets. On
@@ -705,9 +903,19 @@ std::vector<double> Router::strip_pressure_on(size_t task, const std::vector<std
     return pressure;
 }
 
+std::vector<NetRoute> Router::straps() {
+    build_grid();
+    build_fixed();
+    build_straps();
+    std::vector<NetRoute> result;
+    for (const auto& strap : straps_) result.push_back({strap.net, strap.shapes, {}, 0});
+    return result;
+}
+
 RoutingResult Router::run() {
     build_grid();
     build_fixed();
+    build_straps();
     build_tasks();
     RoutingResult result;
 
@@ -874,6 +1082,9 @@ RoutingResult Router::run() {
             for (size_t n = 0; n < all.size(); ++n)
                 for (size_t i = 0; i < all[n].size(); ++i)
                     if (solution.eval(model.pick[n][i], true).is_true()) result.routes.push_back(all[n][i].route);
+            for (auto& route : result.routes)
+                for (const auto& strap : straps_)
+                    if (strap.net == route.net) route.shapes.insert(route.shapes.end(), strap.shapes.begin(), strap.shapes.end());
             result.routed = true;
             return result;
         }
@@ -887,6 +1098,11 @@ RoutingResult Router::run() {
 RoutingResult route_cell(const Frame& frame, const Netlist& netlist, const RuleTable& rules, const CellSpec& spec) {
     Router router(frame, netlist, rules, spec);
     return router.run();
+}
+
+std::vector<NetRoute> unit_straps(const Frame& frame, const Netlist& netlist, const RuleTable& rules, const CellSpec& spec) {
+    Router router(frame, netlist, rules, spec);
+    return router.straps();
 }
 
 }  // namespace ixsel

@@ -23,4 +23,8 @@ struct RoutingResult {
 
 RoutingResult route_cell(const Frame& frame, const Netlist& netlist, const RuleTable& rules, const CellSpec& spec);
 
+// The straps that route_cell draws before it routes, one entry for each: a unit's Metal1 comb over its contacts
+// of one net, or its poly strap over its gates of one net, where the strap fits.
+std::vector<NetRoute> unit_straps(const Frame& frame, const Netlist& netlist, const RuleTable& rules, const CellSpec& spec);
+
 }  // namespace ixsel

@@ -94,7 +94,6 @@ CellSpec parse_spec(const std::string& text, const std::string& source) {
     spec.height = static_cast<int>(required<std::int64_t>(table, "height", source));
     if (spec.height != 1 && spec.height != 2)
         throw InputError(source + ": height must be 1 or 2 rows, not " + std::to_string(spec.height));
-    if (spec.height != 1) throw InputError(source + ": double-height cells are not generated yet");
 
     spec.function = required<std::string>(table, "function", source);
     if (spec.function != family->function)

@@ -82,4 +82,35 @@ void draw_template(Geometry& g, const Template& t, const RuleTable& rules, Coord
     g.add(Layer::prBoundary, {0, 0, width, t.height});
 }
 
+void draw_double_template(Geometry& g, const Template& t, const RuleTable& rules, Coord width) {
+    Coord rail_half = t.rail_width / 2;
+    Coord tie_half = t.tie_height / 2;
+    Coord contact = rules.length("Cnt_a");
+    Coord h = t.height, top = 2 * t.height;
+
+    // rails and ties
+    for (auto [y, net] : {std::make_pair(Coord{0}, "VSS"), std::make_pair(h, "VDD"), std::make_pair(top, "VSS")}) {
+        g.add(Layer::Metal1, {0, y - rail_half, width, y + rail_half}, net);
+        g.add(Layer::Activ, {0, y - tie_half, width, y + tie_half}, net);
+        for (Coord x = t.tie_contact_offset; x + contact / 2 <= width; x += t.tie_contact_pitch)
+            g.add(Layer::Cont, {x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2}, net);
+    }
+
+    // wells and implants, the upper half mirrored about the VDD rail
+    g.add(Layer::NWell, {-t.nwell_overhang, t.nwell_bottom, width + t.nwell_overhang, top - t.nwell_bottom});
+    g.add(Layer::pSD, {-t.psd_overhang, t.psd_bottom, width + t.psd_overhang, t.psd_top});
+    g.add(Layer::pSD, {-t.psd_overhang, top - t.psd_top, width + t.psd_overhang, top - t.psd_bottom});
+    g.add(Layer::pSD, {-t.psd_overhang, -t.psd_tie_half, width + t.psd_overhang, t.psd_tie_half});
+    g.add(Layer::pSD, {-t.psd_overhang, top - t.psd_tie_half, width + t.psd_overhang, top + t.psd_tie_half});
+
+    // outline
+    g.add(Layer::prBoundary, {0, 0, width, top});
+
+    // rail pins, each VSS rail labelled
+    for (auto [y, net] : {std::make_pair(Coord{0}, "VSS"), std::make_pair(h, "VDD"), std::make_pair(top, "VSS")}) {
+        g.add(Layer::Metal1Pin, {0, y - rail_half, width, y + rail_half}, net);
+        g.labels.push_back({Layer::Metal1Text, width / 2, y, net});
+    }
+}
+
 }  // namespace ixsel

@@ -1,6 +1,9 @@
-// Specs and unit sizes of the families at any drive, for the unit tests that need no kit.
+// Specs and unit sizes of the families at any drive, for the unit tests that need no kit, and the pending list.
 #pragma once
 
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -26,6 +29,19 @@ inline UnitSizes inverter_sizes() {
     sizes.pmos_width = 1120;
     sizes.length = 130;
     return sizes;
+}
+
+// whether signoff/pending has a row with KEY
+inline bool pending_row(const std::string& key) {
+    std::ifstream in(std::string(IXSEL_SOURCE_DIR) + "/signoff/pending");
+    if (!in) throw std::runtime_error("cannot read signoff/pending");
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first;
+        if (words >> first && first == key) return true;
+    }
+    return false;
 }
 
 }  // namespace ixsel::cases

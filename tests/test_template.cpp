@@ -11,6 +11,7 @@
 
 #include "netlist.hpp"
 #include "rules.hpp"
+#include "lef.hpp"
 #include "template.hpp"
 
 namespace fs = std::filesystem;
@@ -159,4 +160,47 @@ TEST(Template, DrawnAtFiveSites) {
     std::vector<Rect> outline = geometry.on(Layer::prBoundary);
     ASSERT_EQ(outline.size(), 1u);
     EXPECT_EQ(outline[0], (Rect{0, 0, width, site.height})) << "outline " << describe(outline[0]);
+}
+
+// Each half of the double-height template holds the rails of sg13g2_inv_1, the upper half mirrored about
+// the shared VDD rail, and the site written for it is the kit's site width and twice its height.
+TEST(Template, DoubleHeightHalvesHoldTheKitRails) {
+    RuleTable rules = load_rules("ihp-sg13g2", pdk_root());
+    Template tmpl = kit_template(rules);
+    std::string inverter = lef_block(kit_lef(), "MACRO", "sg13g2_inv_1");
+    Size size;
+    ASSERT_TRUE(lef_size(inverter, size)) << "sg13g2_inv_1 has no SIZE";
+    std::vector<Rect> vss = rails(lef_rects(lef_block(inverter, "PIN", "VSS")), size.width);
+    std::vector<Rect> vdd = rails(lef_rects(lef_block(inverter, "PIN", "VDD")), size.width);
+    ASSERT_EQ(vss.size(), 1u);
+    ASSERT_EQ(vdd.size(), 1u);
+
+    Geometry geometry;
+    draw_double_template(geometry, tmpl, rules, size.width);
+    Coord top = 2 * size.height;
+    auto mirrored = [&](const Rect& r) { return Rect{r.x0, top - r.y1, r.x1, top - r.y0}; };
+    std::vector<Rect> drawn_vss = shapes_of(geometry, Layer::Metal1, "VSS");
+    std::vector<Rect> drawn_vdd = shapes_of(geometry, Layer::Metal1, "VDD");
+    ASSERT_EQ(drawn_vss.size(), 2u) << "the double-height template should draw two VSS rails";
+    ASSERT_EQ(drawn_vdd.size(), 1u) << "the double-height template should draw one VDD rail";
+    // lower half as the kit's cell, upper half as its mirror image
+    EXPECT_EQ(drawn_vss[0], vss[0]) << "lower VSS rail " << describe(drawn_vss[0]);
+    EXPECT_EQ(drawn_vdd[0], vdd[0]) << "VDD rail " << describe(drawn_vdd[0]);
+    EXPECT_EQ(drawn_vdd[0], mirrored(vdd[0])) << "VDD rail " << describe(drawn_vdd[0]);
+    EXPECT_EQ(drawn_vss[1], mirrored(vss[0])) << "upper VSS rail " << describe(drawn_vss[1]);
+
+    std::vector<Rect> outline = geometry.on(Layer::prBoundary);
+    ASSERT_EQ(outline.size(), 1u);
+    EXPECT_EQ(outline[0], (Rect{0, 0, size.width, top})) << "outline " << describe(outline[0]);
+
+    // one NWell across the middle rail, from the kit's NWell edge to its mirror image
+    std::vector<Rect> wells = geometry.on(Layer::NWell);
+    ASSERT_EQ(wells.size(), 1u);
+    EXPECT_EQ(wells[0].y0, 1750);
+    EXPECT_EQ(wells[0].y1, 5810);
+
+    Size site;
+    ASSERT_TRUE(lef_size(lef_block(write_sites_lef(rules), "SITE", "ixsel_DoubleSite"), site)) << write_sites_lef(rules);
+    EXPECT_EQ(site.width, rules.site_width);
+    EXPECT_EQ(site.height, 2 * size.height);
 }
