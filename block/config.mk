@@ -10,9 +10,12 @@ export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(BLOCK_DIR)ser16x4_lane.sdc
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)dont_touch.tcl
 
-export ADDITIONAL_LEFS = $(IXSEL_BUILD)/lef/MUX2I_X1.lef $(IXSEL_BUILD)/lef/TINV_X1.lef
+# Every cell of our Liberty has its LEF, so that no Liberty cell is left without a master. The site LEF
+# comes first, because the double-height cells name its site.
+IXSEL_CELLS = MUX2I_X1 TINV_X1 TBUF_X8
+export ADDITIONAL_LEFS = $(IXSEL_BUILD)/lef/ixsel_sites.lef $(foreach cell,$(IXSEL_CELLS),$(IXSEL_BUILD)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(IXSEL_BUILD)/lib/ixsel_tt.lib
-export ADDITIONAL_GDS = $(IXSEL_BUILD)/gds/MUX2I_X1.gds $(IXSEL_BUILD)/gds/TINV_X1.gds
+export ADDITIONAL_GDS = $(foreach cell,$(IXSEL_CELLS),$(IXSEL_BUILD)/gds/$(cell).gds)
 
 # fill without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

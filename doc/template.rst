@@ -102,8 +102,8 @@ of the eight positions of a row against the Metal1 tracks and in every orientati
 platform's tracks. With other nets 0.18 µm away all round, OpenROAD's pin access found three access
 points or more on a rectangle of 0.21 × 0.32 µm, one on 0.21 × 0.29 µm and none on a pin 0.16 µm wide.
 The study's scripts are not kept in the repository; the routability test (tests/routability.py) is the
-check that stands. `python3 scripts/cell_rules.py LEF...` checks the built LEFs for Metal2 and Via1 and for pins
-of more than one piece.
+check that stands. `python3 scripts/cell_rules.py LEF...` checks the built LEFs for pins of more than one piece, and the
+single-height ones for Metal2 and Via1.
 
 Placement and width
 -------------------
@@ -163,11 +163,18 @@ build_straps):
   Gat.a at the pad level of the unit's row, or, where that does not fit, in the middle of the gap, with
   each gate that ends at its pad level drawn on to it.
 
-The pad-level straps of every unit come first and the straps in the middle of the gap after them,
-because a strap in the middle of the gap comes 130 nm from the pad-level straps of both rows, under
-Gat.b (180 nm). A strap is left out when it would conflict with another net, leave a contact of
-another net no place, or break a rule within its own net, and the router then joins those contacts
-and gates itself. The router sees a strap, with the contacts and gates that it takes in, as one
-terminal. An X1 stack has one contact and one gate of each net, so the X1 cells have no straps, and
-their GDS is the same byte for byte as before the straps. tests/test_straps.cpp holds the combs and
-straps of TBUF_X8's folded output and the strap that MUX2I_X2 leaves out.
+The poly straps with the widest span are tried first, because the router joins neighbouring gates
+easily and distant ones hardly. A strap is left out when it would conflict with another net, leave a
+contact of another net no place, leave a gate of another net no room for its poly pad, or break a rule
+within its own net. A strap in the middle of the gap comes 130 nm from both pad levels, under Gat.b
+(180 nm), so it stands only where no gate of another net ends at a pad level under it. The router sees
+a strap, with the contacts and gates that it takes in, as one terminal, and every other net treats it
+as a fixed shape.
+
+An X1 stack has one contact and one gate of each net, so the X1 cells have no straps, and their GDS is
+the same byte for byte as before the straps. The combs pay where a unit has many contacts of one net:
+the folded output devices of TBUF_X8 each get one comb and one poly strap, and its lower half of
+16 fingers routes at the first placement tried. In the mirrored pairs of TINV and MUX2I only the
+gates beside the shared Y diffusion can be strapped, and the drive cases of those families are no
+narrower than before (build/reports/units.md). tests/test_straps.cpp holds the combs and straps of
+TBUF_X8's folded output and the straps that MUX2I_X2 leaves out.

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Checks the LEF of single-height cells: no Metal2 or Via1, and every signal pin one connected piece of Metal1."""
+"""Checks the LEF of our cells: every signal pin one connected piece of Metal1, and in single-height cells no
+Metal2 or Via1. A double-height cell may have Metal2 in a pin's PORT or under OBS, where its nets cross the
+middle rail."""
 
 import argparse
 import decimal
@@ -8,6 +10,7 @@ import sys
 from lef_text import LefError, block_end, lef_tokens
 
 SINGLE_HEIGHT_SITE = "CoreSite"
+DOUBLE_HEIGHT_SITE = "ixsel_DoubleSite"
 UPPER_LAYERS = ("Via1", "Metal2")
 
 
@@ -65,10 +68,11 @@ def pieces(rects):
 
 
 def macro_problems(name, body, path):
-    """The broken rules of one MACRO, or None when it is no single-height cell."""
+    """The broken rules of one MACRO, or None when it is on neither of our sites."""
     site = [body[k + 1] for k in range(len(body) - 1) if body[k] == "SITE"]
-    if site != [SINGLE_HEIGHT_SITE]:
+    if site not in ([SINGLE_HEIGHT_SITE], [DOUBLE_HEIGHT_SITE]):
         return None
+    upper_layers = UPPER_LAYERS if site == [SINGLE_HEIGHT_SITE] else ("Via1",)
     problems, k = [], 0
     while k < len(body):
         if body[k] == "PIN" and k + 1 < len(body):
@@ -79,7 +83,7 @@ def macro_problems(name, body, path):
             if "USE" in pin_body:
                 use = pin_body[pin_body.index("USE") + 1]
             shapes = layer_rects(pin_body, path, f"pin {name}/{pin}")
-            upper = sorted({layer for layer, _ in shapes if layer in UPPER_LAYERS})
+            upper = sorted({layer for layer, _ in shapes if layer in upper_layers})
             if upper:
                 problems.append(f"pin {pin} has shapes on {', '.join(upper)}")
             metal1 = [rect for layer, rect in shapes if layer == "Metal1"]
@@ -95,7 +99,7 @@ def macro_problems(name, body, path):
             if end == len(body):
                 raise RuleError(f"{path}: the OBS of {name} has no END")
             upper = sorted({layer for layer, _ in layer_rects(body[k + 1:end], path, f"the OBS of {name}")
-                            if layer in UPPER_LAYERS})
+                            if layer in upper_layers})
             if upper:
                 problems.append(f"OBS on {', '.join(upper)}")
             k = end + 1
@@ -105,7 +109,7 @@ def macro_problems(name, body, path):
 
 
 def check(path):
-    """{macro: problems} of every single-height MACRO of a LEF file."""
+    """{macro: (site, problems)} of every MACRO on our sites in a LEF file."""
     tokens = lef_tokens(path)
     results, i = {}, 0
     while i < len(tokens):
@@ -114,12 +118,13 @@ def check(path):
             continue
         name = tokens[i + 1]
         end = block_end(tokens, i + 2, name, path, "MACRO")
-        problems = macro_problems(name, tokens[i + 2:end], path)
+        body = tokens[i + 2:end]
+        problems = macro_problems(name, body, path)
         if problems is not None:
-            results[name] = problems
+            results[name] = (body[body.index("SITE") + 1], problems)
         i = end + 2
     if not results:
-        raise RuleError(f"{path}: no MACRO on the site {SINGLE_HEIGHT_SITE}")
+        raise RuleError(f"{path}: no MACRO on the site {SINGLE_HEIGHT_SITE} or {DOUBLE_HEIGHT_SITE}")
     return results
 
 
@@ -134,11 +139,13 @@ def main(argv):
         except LefError as error:
             print(f"cell_rules: {error}", file=sys.stderr)
             return 1
-        for macro, problems in sorted(results.items()):
+        for macro, (site, problems) in sorted(results.items()):
             for problem in problems:
                 print(f"cell_rules: FAIL: {macro}: {problem}")
-            if not problems:
+            if not problems and site == SINGLE_HEIGHT_SITE:
                 print(f"cell_rules: {macro}: no Metal2 or Via1, every signal pin one piece of Metal1")
+            elif not problems:
+                print(f"cell_rules: {macro}: double height, no Via1, every signal pin one piece of Metal1")
             failed = failed or bool(problems)
     return 1 if failed else 0
 

@@ -178,6 +178,7 @@ Routed place_and_route(const Netlist& netlist, const RuleTable& rules, const Tem
                           (result.routing.unrouted.empty() ? "" : "; no candidate for " + result.routing.unrouted) +
                           "; placement count used " + std::to_string(totals.placement_rlimit_used) +
                           ", routing count used " + std::to_string(totals.routing.rlimit_used));
+    if (label != spec.name) std::cout << label << ": " << result.placement.sites << " sites, " << tried << " placements\n";
     return result;
 }
 

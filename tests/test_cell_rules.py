@@ -49,6 +49,12 @@ class CellRules(unittest.TestCase):
                           "MUX2I_X1: OBS on Metal2")
         self.assert_fails(KEPT / "TINV_X1_metal2.lef", "TINV_X1: OBS on Metal2")
 
+    def test_double_height_metal2_under_obs_passes(self):
+        self.assert_passes(CASES / "double_height_metal2.lef")
+
+    def test_double_height_pin_of_two_pieces_fails(self):
+        self.assert_fails(CASES / "double_height_split_pin.lef", "pin A is 2 pieces of Metal1")
+
     def test_edge_touch_is_one_piece(self):
         self.assert_passes(CASES / "edge_touch.lef")
 
@@ -67,8 +73,8 @@ class CellRules(unittest.TestCase):
     def test_garbled_rect(self):
         self.assert_fails(CASES / "garbled_rect.lef", "garbled_rect.lef", "O.51")
 
-    def test_no_single_height_cell(self):
-        self.assert_fails(CASES / "other_site.lef", "no MACRO on the site CoreSite")
+    def test_no_cell_on_our_sites(self):
+        self.assert_fails(CASES / "other_site.lef", "no MACRO on the site CoreSite or ixsel_DoubleSite")
 
     def test_missing_lef(self):
         self.assert_fails(CASES / "missing.lef", "missing.lef", "cannot read")

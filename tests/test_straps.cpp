@@ -105,21 +105,23 @@ TEST(Straps, FoldedOutputGetsOneCombAndOneStrapEachRow) {
     }
 }
 
-// The widest spans are strapped first, and a strap is left out where it would come too near another. In
+// The widest spans are tried first, and a strap is left out where it would take another net's room. In
 // MUX2I_X2 each mirrored pair has its data gates at both ends and its select gates side by side in the
-// middle. The data gates are strapped in the middle of the gap, because a pad-level strap would cross the
-// select gates, and a select strap at the pad level would then be 130 nm from them, under Gat.b (180 nm),
-// so the select gates are left to the router.
-TEST(Straps, StrapLeftOutWhereItMeetsAnother) {
+// middle. A data strap at the pad level would cross the select gates, and one in the middle of the gap
+// would come 130 nm from the select gates' pad level, under Gat.b (180 nm), and leave them no room for a
+// poly pad. So the data gates have no strap, and the select gates are strapped at the pad levels.
+TEST(Straps, StrapLeftOutWhereItTakesAnotherNetsRoom) {
     Drive d = drive("MUX2I", 2, true);
     const Template& t = d.frame.tmpl;
-    for (const std::string net : {"D0", "D1"}) {
+    for (const std::string net : {"D0", "D1"}) EXPECT_TRUE(bars(d, net, Layer::GatPoly).empty()) << net;
+    for (const std::string net : {"S", "SB"}) {
         auto straps = bars(d, net, Layer::GatPoly);
-        ASSERT_GE(straps.size(), 1u) << net;
-        EXPECT_EQ((straps[0].y0 + straps[0].y1) / 2, t.gap_mid_y) << net;
+        ASSERT_EQ(straps.size(), 2u) << net;
+        for (const auto& strap : straps) {
+            Coord level = (strap.y0 + strap.y1) / 2;
+            EXPECT_TRUE(level == t.pad_n_y || level == t.pad_p_y) << net << " strap at " << level;
+        }
     }
-    EXPECT_TRUE(bars(d, "S", Layer::GatPoly).empty());
-    EXPECT_TRUE(bars(d, "SB", Layer::GatPoly).empty());
 }
 
 // A single X1 stack has one contact and one gate of each net, so it has no strap at all.

@@ -7,7 +7,7 @@ END UNITS
 MACRO CASE
   CLASS CORE ;
   SIZE 1.44 BY 3.78 ;
-  SITE ixsel_DoubleSite ;
+  SITE OtherSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;

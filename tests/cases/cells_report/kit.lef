@@ -1,4 +1,4 @@
-# Kit-style LEF with the three comparison cells at the kit's sizes
+# Kit-style LEF with the four comparison cells at the kit's sizes
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -12,6 +12,23 @@ SITE CoreSite
   SYMMETRY Y ;
   SIZE 0.48 BY 3.78 ;
 END CoreSite
+
+MACRO sg13g2_ebufn_8
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN sg13g2_ebufn_8 0 0 ;
+  SIZE 12 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.96 0.42 1.2 3.36 ;
+    END
+  END Z
+END sg13g2_ebufn_8
 
 MACRO sg13g2_ebufn_2
   CLASS CORE ;

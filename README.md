@@ -7,7 +7,7 @@ spec under cells/. The generator builds the cell's netlist, places and routes it
 read from the kit, and writes the layout, schematic, LEF and Verilog from the same data. Every shape
 comes from the cell template, the rule table and the solvers, and no kit cell is copied. The Liberty
 views at the tt and ss corners come from our own ngspice runs on the netlists that `signoff extract`
-writes from the layouts. Release 1 holds MUX2I_X1 and TINV_X1.
+writes from the layouts. Release 1 holds MUX2I_X1 and TINV_X1, and release 2 so far TBUF_X8.
 
 ## Set-up
 
@@ -101,19 +101,38 @@ Liberty, GDS or LEF stops the script with the file's name and leaves no PDF.
 
 A stacked output at Xn is n legs, copies of the X1 stack with their own inner nodes, and the z3
 placement places units: a leg, a mirrored pair of legs, or a device of several fingers, as
-doc/template.rst describes. No cell above X1 is in the library yet. The drive cases under
+doc/template.rst describes. TBUF_X8, at double height, is the first cell above X1 in the library. The
+drive cases under
 tests/cases/drives (TINV_X2, TINV_X4, MUX2I_X2, MUX2I_X4 and the output shapes of TBUF_X8 and
 TBUF_X16, all at single height) are built by `make drives`, which `make check` runs, with the default
 count limits of a cell spec. A routed case faces signoff's drc on a scratch configuration and the
 routability test, and a case that fails anywhere must stand in signoff/pending as miss:drive_CASE.
 build/reports/units.md gives each case's z3 counts, wall time, width and lower bound.
 
-At commit fc9feb0 every case places. TINV_X2 routes at 9 sites (its lower bound is 7) and passes drc
-and the routability test. The other five stop in routing after the 128 attempts of the default
-limits, because the units do not yet bring their own Metal1 comb and poly strap (plan:unit_straps).
-On a fresh clone of that commit under `taskset -c 0,1`, `make drives` took 1663 s of wall time with
-two workers (MUX2I_X4 alone 904 s), and 934 s under `taskset -c 2-7` with six, from
-build/reports/units.md of each run. The counts were the same in both runs.
+Each unit brings its own straps where they fit: a Metal1 comb over its contacts of one net and a poly
+strap over its gates of one net (doc/template.rst, "Unit straps"). The router sees a strap and what it
+takes in as one terminal.
+
+A run of `make drives` on the code of commit b2a8c6b under `taskset -c 6,7` with two workers took
+1269 s of wall time for all six cases (MUX2I_X4 alone 847 s), from its build/reports/units.md. Every
+case places. TINV_X2 routes at 9 sites (its lower bound is 7) and passes drc and the routability test.
+The other five stop in routing after the 128 attempts of the default limits, and each stands in
+signoff/pending as miss:drive_CASE with its counts. The straps do not make these cases route. In the
+mirrored pairs of TINV and MUX2I only the gates beside Y can be strapped, so the router still joins the
+gates at the ends of each pair. The double-height TBUF_X8 (see "Double-height cells") routes the lower
+half, its folded output pair of 16 fingers, at the first placement tried.
+
+## Double-height cells
+
+TBUF_X8 is the first double-height cell: 12 sites wide (5.76 µm) and two rows high (7.56 µm), on the
+site ixsel_DoubleSite of lef/ixsel_sites.lef, which `ixsel sites` writes and `make` builds. Its area
+of 43.5 µm² is below the 45.4 µm² of the kit's sg13g2_ebufn_8 (25 sites at single height), as
+reports/cells.md shows. The generator builds it from two single-height halves, the output pair in the
+lower half and the NAND, the NOR and the EN inverter in the upper half, mirrored about the shared VDD
+rail, and joins PG and NG across that rail on Metal2. doc/double_height.rst describes the template and
+the halves. On the code of commit b2a8c6b, `build/ixsel build --spec cells/TBUF_X8.toml` took 165 s of
+wall time on one thread: the lower half routed at the first placement and the upper half at the 67th,
+at 12 sites. signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass for it.
 
 ## Independent placement check
 
