@@ -1,5 +1,6 @@
-Skew of the select and enable paths against the data paths of MUX2I_X1 and TINV_X1
-* One instance a side state, 10 fF on every Y, inputs with 50 ps (20-80%) straight ramps. The
+Skew of the select and enable paths against the data paths of MUX2I_X1, TINV_X1 and TBUF_X8
+* One instance a side state, 10 fF on every Y of an X1 cell and 80 fF on every Y of TBUF_X8, inputs
+* with 50 ps (20-80%) straight ramps. The
 * switching input rises at 100 ps and toggles every 1 ns. The select and data delays are taken at its
 * fourth and fifth edges, after a whole period of toggling, and the enable delays at its first edge,
 * with Y set to the other rail by .ic.
@@ -40,6 +41,17 @@ xtinv_en_h vdd edge y_tinv_en_h vdd 0 TINV_X1
 ctinv_en_h y_tinv_en_h 0 10f
 .ic v(y_tinv_en_l)=0 v(y_tinv_en_h)={vdd}
 
+* TBUF_X8, A with EN=1
+xtbuf_a edge vdd y_tbuf_a vdd 0 TBUF_X8
+ctbuf_a y_tbuf_a 0 80f
+
+* TBUF_X8, EN with A low or high, Y starting at the other rail
+xtbuf_en_l 0 edge y_tbuf_en_l vdd 0 TBUF_X8
+ctbuf_en_l y_tbuf_en_l 0 80f
+xtbuf_en_h vdd edge y_tbuf_en_h vdd 0 TBUF_X8
+ctbuf_en_h y_tbuf_en_h 0 80f
+.ic v(y_tbuf_en_l)={vdd} v(y_tbuf_en_h)=0
+
 .control
 set num_threads=1
 tran 0.2p 5.2n 0 1p
@@ -67,6 +79,12 @@ meas tran tinv_en_rise_y_rise trig v(edge) val=$&half td=$&first_at rise=1 targ 
 meas tran tinv_en_rise_y_fall trig v(edge) val=$&half td=$&first_at rise=1 targ v(y_tinv_en_h) val=$&half fall=1 td=$&first_at >> measures.txt
 meas tran tinv_a_rise_y_fall trig v(edge) val=$&half td=$&rise_at rise=1 targ v(y_tinv_a) val=$&half fall=1 td=$&rise_at >> measures.txt
 meas tran tinv_a_fall_y_rise trig v(edge) val=$&half td=$&fall_at fall=1 targ v(y_tinv_a) val=$&half rise=1 td=$&fall_at >> measures.txt
+
+* TBUF_X8
+meas tran tbuf_en_rise_y_rise trig v(edge) val=$&half td=$&first_at rise=1 targ v(y_tbuf_en_h) val=$&half rise=1 td=$&first_at >> measures.txt
+meas tran tbuf_en_rise_y_fall trig v(edge) val=$&half td=$&first_at rise=1 targ v(y_tbuf_en_l) val=$&half fall=1 td=$&first_at >> measures.txt
+meas tran tbuf_a_rise_y_rise trig v(edge) val=$&half td=$&rise_at rise=1 targ v(y_tbuf_a) val=$&half rise=1 td=$&rise_at >> measures.txt
+meas tran tbuf_a_fall_y_fall trig v(edge) val=$&half td=$&fall_at fall=1 targ v(y_tbuf_a) val=$&half fall=1 td=$&fall_at >> measures.txt
 
 * MUX2I_X1 delays in ps
 let mux_s_rise_y_fall_ps = 1e12*mux_s_rise_y_fall
@@ -131,6 +149,26 @@ let tinv_data[1] = tinv_a_fall_y_rise_ps
 let tinv_skew_ps = vecmax(tinv_select) - vecmax(tinv_data)
 echo "TINV_X1_ps = $&tinv_skew_ps"
 echo "TINV_X1_load_ff = 10"
+
+* TBUF_X8 delays in ps
+let tbuf_en_rise_y_rise_ps = 1e12*tbuf_en_rise_y_rise
+echo "TBUF_X8_en_rise_y_rise_ps = $&tbuf_en_rise_y_rise_ps"
+let tbuf_en_rise_y_fall_ps = 1e12*tbuf_en_rise_y_fall
+echo "TBUF_X8_en_rise_y_fall_ps = $&tbuf_en_rise_y_fall_ps"
+let tbuf_a_rise_y_rise_ps = 1e12*tbuf_a_rise_y_rise
+echo "TBUF_X8_a_rise_y_rise_ps = $&tbuf_a_rise_y_rise_ps"
+let tbuf_a_fall_y_fall_ps = 1e12*tbuf_a_fall_y_fall
+echo "TBUF_X8_a_fall_y_fall_ps = $&tbuf_a_fall_y_fall_ps"
+
+let tbuf_select = vector(2)
+let tbuf_select[0] = tbuf_en_rise_y_rise_ps
+let tbuf_select[1] = tbuf_en_rise_y_fall_ps
+let tbuf_data = vector(2)
+let tbuf_data[0] = tbuf_a_rise_y_rise_ps
+let tbuf_data[1] = tbuf_a_fall_y_fall_ps
+let tbuf_skew_ps = vecmax(tbuf_select) - vecmax(tbuf_data)
+echo "TBUF_X8_ps = $&tbuf_skew_ps"
+echo "TBUF_X8_load_ff = 80"
 
 .endc
 

@@ -58,6 +58,9 @@ Every delay runs from the input at 50% of VDD to Y at 50% of VDD, as "Characteri
    * - TINV_X1
      - EN rising with A low and with A high, with Y starting at the other rail.
      - A rising and falling with EN high.
+   * - TBUF_X8
+     - EN rising with A low and with A high, with Y starting at the other rail.
+     - A rising and falling with EN high.
 
 The figure is the slowest select or enable delay minus the slowest data delay. The bench prints
 every delay beside it, for example ``MUX2I_X1_s_rise_y_rise_ps``, so that the figure can be

@@ -17,7 +17,8 @@ NETLISTS = SOURCE / "build" / "extracted"
 RUNS = SOURCE / "build" / "tests" / "skew"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 TT = {"models": "mos_tt", "vdd": 1.2, "temp": 25}
-LOAD_FF = 10
+# 10 fF per unit of drive
+LOADS_FF = {"MUX2I_X1": 10, "TINV_X1": 10, "TBUF_X8": 80}
 HAND_LIMIT_PS = 0.01
 
 
@@ -51,12 +52,23 @@ ARCS = {
             "a_fall_y_rise": ("a", "fall", {"en": 1}),
         },
     },
+    "TBUF_X8": {
+        "select": {
+            "en_rise_y_rise": ("en", "rise", {"a": 1}),
+            "en_rise_y_fall": ("en", "rise", {"a": 0}),
+        },
+        "data": {
+            "a_rise_y_rise": ("a", "rise", {"en": 1}),
+            "a_fall_y_fall": ("a", "fall", {"en": 1}),
+        },
+    },
 }
 
 # Y as 0 or 1, or None when the output is off
 FUNCTIONS = {
     "MUX2I_X1": lambda pins: 1 - (pins["d1"] if pins["s"] else pins["d0"]),
     "TINV_X1": lambda pins: 1 - pins["a"] if pins["en"] else None,
+    "TBUF_X8": lambda pins: pins["a"] if pins["en"] else None,
 }
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -108,8 +120,8 @@ def check_output(text, cells):
         unknown = sorted(name for name in figures if name.startswith(cell + "_") and name not in expected)
         if unknown:
             raise SkewError(f"{cell}: unknown figures {', '.join(unknown)}")
-        if figures[f"{cell}_load_ff"] != LOAD_FF:
-            raise SkewError(f"{cell}: load {figures[f'{cell}_load_ff']} fF, not {LOAD_FF} fF")
+        if figures[f"{cell}_load_ff"] != LOADS_FF[cell]:
+            raise SkewError(f"{cell}: load {figures[f'{cell}_load_ff']} fF, not {LOADS_FF[cell]} fF")
         delays[cell] = {name: figures[f"{cell}_{name}_ps"] for name in delay_names(cell)}
         printed = figures[f"{cell}_ps"]
         hand = slowest_minus_slowest(cell, delays[cell])
@@ -242,6 +254,22 @@ class SkewChecker(unittest.TestCase):
         with self.assertRaisesRegex(SkewError, "no line for TINV_X1_a_fall_y_rise_ps"):
             check_output(self.read("missing.out"), ["TINV_X1"])
 
+    def test_load_of_each_cell(self):
+        text = self.read("tbuf_x8.out")
+        delays = check_output(text, ["TBUF_X8"])
+        self.assertAlmostEqual(slowest_minus_slowest("TBUF_X8", delays["TBUF_X8"]), 24.687, places=3)
+        with self.assertRaisesRegex(SkewError, "TBUF_X8: load 10.0 fF, not 80 fF"):
+            check_output(text.replace("load_ff = 80", "load_ff = 10"), ["TBUF_X8"])
+        with self.assertRaisesRegex(SkewError, "TBUF_X8: load 80.01 fF"):
+            check_output(text.replace("load_ff = 80", "load_ff = 80.01"), ["TBUF_X8"])
+
+    def test_enable_edges_of_a_buffer(self):
+        # EN rising with A high makes Y rise from the low rail that .ic sets, and with A low fall from the high rail
+        self.assertEqual(levels("TBUF_X8", "en_rise_y_rise"), ({"a": 1, "en": 0}, {"a": 1, "en": 0},
+                                                               {"a": 1, "en": 1}, 0, 0, 1))
+        self.assertEqual(levels("TBUF_X8", "en_rise_y_fall"), ({"a": 0, "en": 0}, {"a": 0, "en": 0},
+                                                               {"a": 0, "en": 1}, 1, 1, 0))
+
     def test_empty_output_fails(self):
         with self.assertRaises(SkewError):
             check_output("", list(ARCS))
@@ -305,7 +333,8 @@ class SkewBench(unittest.TestCase):
     def test_swapped_edges_disagree(self):
         delays = check_output(self.output, list(ARCS))
         for cell, first, second in (("MUX2I_X1", "s_rise_y_rise", "s_fall_y_fall"),
-                                    ("TINV_X1", "a_rise_y_fall", "a_fall_y_rise")):
+                                    ("TINV_X1", "a_rise_y_fall", "a_fall_y_rise"),
+                                    ("TBUF_X8", "a_rise_y_rise", "a_fall_y_fall")):
             swapped = dict(delays[cell], **{first: delays[cell][second], second: delays[cell][first]})
             self.assertTrue(disagreements(cell, swapped, self.second[cell]), cell)
 
