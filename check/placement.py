@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""The independent placement check of the single-height cells. It reads a cell's transistors from its CDL and the
-kit's rule values, places the fingers in an nmos and a pmos row with z3 and finds the least width in sites. Its
-model works on x positions: each gate column is shared by both rows, and contacts and Activ edges lie between the
-gates where the rules allow. The least width is compared with the generator's placement, greedy's and the built
-LEF, and a narrower one is a miss that signoff/pending must list.
+"""The independent placement check of the cells. It reads a cell's transistors from its CDL and the kit's rule
+values, places the fingers in an nmos and a pmos row with z3 and finds the least width in sites. Its model works
+on x positions: each gate column is shared by both rows, and contacts and Activ edges lie between the gates where
+the rules allow. A double-height cell is split into the units that drive an output, which go to the lower half,
+and the rest, and each half is placed with its own model; the wider half gives the cell's width. The least width
+is compared with the generator's placement, greedy's and the built LEF, and a narrower one is a miss that
+signoff/pending must list.
 """
 
 import argparse
@@ -54,6 +56,11 @@ SPICE_SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": 
 DEFAULT_RLIMIT = 20_000_000
 DEFAULT_SEED = 1
 
+# the halves of a double-height cell, from the bottom up
+HALVES = ("lower", "upper")
+SUPPLIES = ("VDD", "VSS")
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+
 
 class CheckError(Exception):
     pass
@@ -98,7 +105,8 @@ def read_rules(path):
     return rules
 
 
-def read_site_width(path):
+def read_site_size(path):
+    """The width and height of the kit's SITE in nm."""
     text = read_text(path, CheckError, "kit LEF")
     match = re.search(r"^\s*SITE\s+" + SITE + r"\s*$(.*?)^\s*END\s+" + SITE + r"\s*$", text, re.M | re.S)
     if not match:
@@ -107,12 +115,13 @@ def read_site_width(path):
     if not size:
         raise CheckError(f"{path}: SITE {SITE} has no SIZE")
     width = to_nm(size.group(1), f"{path}: the width of SITE {SITE}")
-    if width <= 0:
-        raise CheckError(f"{path}: SITE {SITE} has no width")
-    return width
+    height = to_nm(size.group(2), f"{path}: the height of SITE {SITE}")
+    if width <= 0 or height <= 0:
+        raise CheckError(f"{path}: SITE {SITE} has no width or no height")
+    return width, height
 
 
-def read_macro_width(path, cell):
+def read_macro_size(path, cell):
     text = read_text(path, CheckError, "LEF")
     match = re.search(r"^\s*MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^\s*END\s+" + re.escape(cell) + r"\s*$", text,
                       re.M | re.S)
@@ -121,7 +130,17 @@ def read_macro_width(path, cell):
     size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1), re.M)
     if not size:
         raise CheckError(f"{path}: MACRO {cell} has no SIZE")
-    return to_nm(size.group(1), f"{path}: the width of MACRO {cell}")
+    return (to_nm(size.group(1), f"{path}: the width of MACRO {cell}"),
+            to_nm(size.group(2), f"{path}: the height of MACRO {cell}"))
+
+
+def macro_rows(path, cell, site_height):
+    """The count of rows, one or two, that the height of MACRO CELL of a LEF file takes."""
+    height = read_macro_size(path, cell)[1]
+    if height not in (site_height, 2 * site_height):
+        raise CheckError(f"{path}: MACRO {cell} is {height} nm high, neither one row ({site_height} nm) nor two "
+                         f"({2 * site_height} nm)")
+    return height // site_height
 
 
 def read_layer_numbers(path):
@@ -172,10 +191,15 @@ def read_cdl(path, cell):
         else:
             lines.append((number, line))
 
-    ports, devices, inside, found = None, [], False, False
+    ports, devices, inside, found, directions = None, [], False, False, None
     for number, line in lines:
         words = line.split()
         where = f"{path}:{number}"
+        if inside and words and words[0].lower() == "*.pininfo":
+            if directions is not None:
+                raise CheckError(f"{where}: a second *.PININFO in .SUBCKT {cell}")
+            directions = read_pininfo(words[1:], ports, where)
+            continue
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
@@ -204,7 +228,19 @@ def read_cdl(path, cell):
     names = [device["name"] for device in devices]
     if len(set(names)) != len(names):
         raise CheckError(f"{path}: .SUBCKT {cell} names a transistor twice")
-    return {"cell": cell, "ports": ports, "devices": devices}
+    return {"cell": cell, "ports": ports, "devices": devices, "directions": directions, "path": path}
+
+
+def read_pininfo(entries, ports, where):
+    directions = {}
+    for entry in entries:
+        pin, colon, direction = entry.rpartition(":")
+        if not colon or not pin or direction.upper() not in DIRECTIONS:
+            raise CheckError(f"{where}: *.PININFO entry {entry} is no PIN:I, PIN:O or PIN:B")
+        if pin not in ports:
+            raise CheckError(f"{where}: *.PININFO names {pin}, which is no port")
+        directions[pin] = DIRECTIONS[direction.upper()]
+    return directions
 
 
 def read_device(words, where):
@@ -269,6 +305,57 @@ def open_nets(netlist):
             diffusions[net] = diffusions.get(net, 0) + 1
     return {net for net, count in diffusions.items()
             if count == 2 and net not in gates and net not in netlist["ports"]}
+
+
+# double height
+
+def split_halves(netlist):
+    """The lower half (the units that drive an output port) and the upper half of a double-height cell. A unit is
+    a group of transistors joined by uncontacted shared diffusions, such as one leg of a stack."""
+    if netlist["directions"] is None:
+        raise CheckError(f"{netlist['path']}: .SUBCKT {netlist['cell']} has no *.PININFO, so its outputs are not "
+                         "known for the split of the double-height cell")
+    outputs = {pin for pin, direction in netlist["directions"].items() if direction == "output"}
+    if not outputs:
+        raise CheckError(f"{netlist['path']}: .SUBCKT {netlist['cell']} has no output in its *.PININFO")
+
+    # units, joined through the nets that may stay uncontacted
+    devices = netlist["devices"]
+    unit = list(range(len(devices)))
+
+    def root(k):
+        while unit[k] != k:
+            unit[k] = unit[unit[k]]
+            k = unit[k]
+        return k
+
+    inner = open_nets(netlist)
+    for net in sorted(inner):
+        holders = [k for k, device in enumerate(devices) if net in (device["drain"], device["source"])]
+        for k in holders[1:]:
+            unit[root(k)] = root(holders[0])
+    drives = {root(k) for k, device in enumerate(devices) if {device["drain"], device["source"]} & outputs}
+    members = {"lower": [d for k, d in enumerate(devices) if root(k) in drives],
+               "upper": [d for k, d in enumerate(devices) if root(k) not in drives]}
+    if not members["lower"]:
+        raise CheckError(f"{netlist['cell']}: no transistor drives an output, so the lower half of the double-height "
+                         "cell is empty")
+    if not members["upper"]:
+        raise CheckError(f"{netlist['cell']}: every transistor lies in a unit that drives an output, so the upper "
+                         "half of the double-height cell is empty")
+
+    # nets of both halves leave each half as a port would
+    def nets(group):
+        return {net for device in group for net in (device["drain"], device["gate"], device["source"])}
+    crossing = sorted((nets(members["lower"]) & nets(members["upper"])) - set(SUPPLIES))
+    halves = {}
+    for half in HALVES:
+        used = nets(members[half])
+        ports = [port for port in netlist["ports"] if port in used or port in SUPPLIES]
+        ports += [net for net in crossing if net not in ports]
+        halves[half] = {"cell": f"{netlist['cell']} ({half} half)", "ports": ports, "devices": members[half],
+                        "directions": None, "path": netlist["path"]}
+    return halves, crossing
 
 
 # the model
@@ -512,10 +599,15 @@ class PlacementModel:
 
 # the generator's views
 
-def report_placement(report, key, path):
+def report_placement(report, key, path, half=None):
     part = report.get(key)
     if not isinstance(part, dict):
         raise CheckError(f"{path}: no {key} object")
+    if half is not None:
+        part = part.get(half)
+        key = f"{key} {half}"
+        if not isinstance(part, dict):
+            raise CheckError(f"{path}: no {key} object")
     rows = part.get("rows")
     if not isinstance(rows, dict) or set(rows) != set(ROW_NAMES):
         raise CheckError(f"{path}: {key} has no rows n and p")
@@ -537,6 +629,26 @@ def report_placement(report, key, path):
     if not isinstance(spacers, list) or not all(isinstance(s, int) and not isinstance(s, bool) for s in spacers):
         raise CheckError(f"{path}: {key} spacers are no list of counts")
     return {"sites": sites, "rows": placement, "spacers": sum(spacers), "width_nm": part.get("width_nm")}
+
+
+def half_geometry(geometry, half, row_height, path):
+    """The geometry of one half of a double-height cell as a single-height cell: the lower half as drawn, the upper
+    half mirrored about the cell's middle so that its nmos row comes first."""
+    if not isinstance(geometry, dict) or not isinstance(geometry.get("shapes"), list):
+        raise CheckError(f"{path}: no shapes")
+    if geometry.get("height") != 2 * row_height:
+        raise CheckError(f"{path}: height {geometry.get('height')} nm, not the two rows ({2 * row_height} nm) of a "
+                         "double-height cell")
+    if half == "lower":
+        return dict(geometry, height=row_height)
+    shapes = []
+    for shape in geometry["shapes"]:
+        rect = shape.get("rect") if isinstance(shape, dict) else None
+        if isinstance(rect, list) and len(rect) == 4 and all(isinstance(v, int) for v in rect):
+            top = 2 * row_height
+            shape = dict(shape, rect=[rect[0], top - rect[3], rect[2], top - rect[1]])
+        shapes.append(shape)
+    return dict(geometry, shapes=shapes, height=row_height)
 
 
 def drawn_columns(geometry, layers, path):
@@ -582,73 +694,102 @@ def drawn_columns(geometry, layers, path):
 
 # one cell
 
-def check_cell(z3, cell, paths, rules, site_nm, layers, options):
+def check_cell(z3, cell, paths, rules, site, layers, options):
+    site_nm, site_height = site
     netlist = read_cdl(paths["cdl"], cell)
-    model = PlacementModel(z3, netlist, rules, site_nm, options.rlimit, options.seed)
-    least = model.least(f"{cell}: least width")
-    if least is None:
-        raise CheckError(f"{cell}: no placement fits at any width")
-    result = {"generator": GENERATOR, "cell": cell, "commit": options.commit, "site_nm": site_nm,
-              "rules_nm": rules, "rlimit": options.rlimit, "seed": options.seed,
-              "check": least}
-
-    # the generator's and greedy's placements in this model
     report = read_json(paths["report"], "generator report")
     if not isinstance(report, dict):
         raise CheckError(f"{paths['report']}: the generator report is no JSON object")
-    for key in ("placement", "greedy"):
-        placed = report_placement(report, key, paths["report"])
-        what = f"{cell}: the {key} of {paths['report']}"
-        try:
-            fixed = model.fix(placed["rows"])
-        except CheckError as error:
-            raise CheckError(f"{what}: {error}") from None
-        fitted = model.least(what, fixed)
-        if fitted is None:
-            raise CheckError(f"{what} fits the check's model at no width")
-        if fitted["sites"] > placed["sites"]:
-            raise CheckError(f"{what} takes {placed['sites']} sites, but the check's model needs {fitted['sites']} "
-                             "for it")
-        result[key] = {"sites": placed["sites"], "spacers": placed["spacers"], "fits_sites": fitted["sites"],
-                       "rows": placed["rows"]}
-
-    # the final width: the built LEF, which must agree with the report
-    final_nm = read_macro_width(paths["lef"], cell)
+    final_nm = read_macro_size(paths["lef"], cell)[0]
     if final_nm % site_nm:
         raise CheckError(f"{paths['lef']}: MACRO {cell} is {final_nm} nm wide, no whole count of sites")
     final = final_nm // site_nm
+    geometry = read_json(paths["geometry"], "geometry file") if paths.get("geometry") else None
+
+    result = {"generator": GENERATOR, "cell": cell, "commit": options.commit, "site_nm": site_nm,
+              "rules_nm": rules, "rlimit": options.rlimit, "seed": options.seed}
+    if macro_rows(paths["lef"], cell, site_height) == 1:
+        part = check_part(z3, cell, netlist, None, report, paths, rules, site_nm, options)
+        result.update(rows_high=1, check=part["check"], placement=part["placement"], greedy=part["greedy"])
+        parts = [part]
+    else:
+        halves, crossing = split_halves(netlist)
+        parts = {half: check_part(z3, f"{cell} {half} half", halves[half], half, report, paths, rules, site_nm,
+                                  options) for half in HALVES}
+        result.update(rows_high=2, crossing=crossing, halves={
+            half: {"devices": [d["name"] for d in halves[half]["devices"]], **{key: part[key] for key in
+                                                                               ("check", "placement", "greedy")}}
+            for half, part in parts.items()})
+        # the wider half sets the width of the cell
+        result["check"] = {"sites": max(part["check"]["sites"] for part in parts.values())}
+        for key in ("placement", "greedy"):
+            result[key] = {"sites": max(part[key]["sites"] for part in parts.values()),
+                           "fits_sites": max(part[key]["fits_sites"] for part in parts.values())}
+        parts = [parts[half] for half in HALVES]
+
+    # the final width: the built LEF, which must agree with the report
     if final != result["placement"]["sites"]:
         raise CheckError(f"{cell}: {paths['lef']} is {final} sites wide, but the placement of {paths['report']} "
                          f"takes {result['placement']['sites']}")
     result["final_sites"] = final
 
     # the drawn gate columns and Activ breaks of the generator's placement
-    if paths.get("geometry"):
-        geometry = read_json(paths["geometry"], "geometry file")
-        drawn = drawn_columns(geometry, layers, paths["geometry"])
+    if geometry is not None:
         if geometry.get("width") != final_nm:
             raise CheckError(f"{paths['geometry']}: width {geometry.get('width')} nm, but the LEF gives {final_nm}")
-        if len(drawn["n"]["x2"]) != model.columns:
-            raise CheckError(f"{paths['geometry']}: {len(drawn['n']['x2'])} gate columns, but {paths['cdl']} has "
-                             f"{model.columns}")
-        extra = model.fix(report_placement(report, "placement", paths["report"])["rows"])
-        extra.append(model.sites == final)
-        extra += [x == centre for x, centre in zip(model.x, drawn["n"]["x2"])]
-        for row in ROW_NAMES:
-            for j, (broken, _) in enumerate(model.kinds[row], 1):
-                extra.append(broken if j in drawn[row]["breaks"] else z3.Not(broken))
-        if not model.fits(f"{cell}: drawn columns", extra):
-            raise CheckError(f"{cell}: the gate columns and Activ breaks of {paths['geometry']} do not fit the check's "
-                             f"model with the placement of {paths['report']}")
-        result["geometry_checked"] = True
-    else:
-        result["geometry_checked"] = False
+        for part in parts:
+            drawn_geometry = geometry if part["half"] is None else half_geometry(geometry, part["half"], site_height,
+                                                                                 paths["geometry"])
+            check_drawn(z3, part, drawn_geometry, layers, paths, final)
+    result["geometry_checked"] = geometry is not None
 
     result["greedy_sites"] = result["greedy"]["sites"]
-    result["miss"] = least["sites"] < final
-    result["rlimit_used"] = model.solver.used
-    result["rlimit_largest"] = model.solver.largest
+    result["miss"] = result["check"]["sites"] < final
+    result["rlimit_used"] = sum(part["model"].solver.used for part in parts)
+    result["rlimit_largest"] = max(part["model"].solver.largest for part in parts)
     return result
+
+
+def check_part(z3, what, netlist, half, report, paths, rules, site_nm, options):
+    """The least width of a single-height cell or of one half of a double-height cell, and the widths of the
+    generator's and greedy's placements of it in the same model."""
+    model = PlacementModel(z3, netlist, rules, site_nm, options.rlimit, options.seed)
+    least = model.least(f"{what}: least width")
+    if least is None:
+        raise CheckError(f"{what}: no placement fits at any width")
+    part = {"half": half, "model": model, "check": least}
+    for key in ("placement", "greedy"):
+        placed = report_placement(report, key, paths["report"], half)
+        label = f"{what}: the {key} of {paths['report']}"
+        try:
+            fixed = model.fix(placed["rows"])
+        except CheckError as error:
+            raise CheckError(f"{label}: {error}") from None
+        fitted = model.least(label, fixed)
+        if fitted is None:
+            raise CheckError(f"{label} fits the check's model at no width")
+        if fitted["sites"] > placed["sites"]:
+            raise CheckError(f"{label} takes {placed['sites']} sites, but the check's model needs {fitted['sites']} "
+                             "for it")
+        part[key] = {"sites": placed["sites"], "spacers": placed["spacers"], "fits_sites": fitted["sites"],
+                     "rows": placed["rows"]}
+    return part
+
+
+def check_drawn(z3, part, geometry, layers, paths, final):
+    model, where = part["model"], paths["geometry"] + (f" ({part['half']} half)" if part["half"] else "")
+    drawn = drawn_columns(geometry, layers, where)
+    if len(drawn["n"]["x2"]) != model.columns:
+        raise CheckError(f"{where}: {len(drawn['n']['x2'])} gate columns, but {paths['cdl']} has {model.columns}")
+    extra = model.fix(part["placement"]["rows"])
+    extra.append(model.sites == final)
+    extra += [x == centre for x, centre in zip(model.x, drawn["n"]["x2"])]
+    for row in ROW_NAMES:
+        for j, (broken, _) in enumerate(model.kinds[row], 1):
+            extra.append(broken if j in drawn[row]["breaks"] else z3.Not(broken))
+    if not model.fits(f"{model.netlist['cell']}: drawn columns", extra):
+        raise CheckError(f"{model.netlist['cell']}: the gate columns and Activ breaks of {where} do not fit the "
+                         f"check's model with the placement of {paths['report']}")
 
 
 # signoff/pending
@@ -732,6 +873,7 @@ def arguments(argv):
     commands = parser.add_subparsers(dest="command", required=True)
     solve = commands.add_parser("solve", help="print the least width and placement of cells of CDL files")
     solve.add_argument("cdl", nargs="+", help="CDL files, each holding the cell of its file name")
+    solve.add_argument("--lef-dir", help="folder of CELL.lef, whose height gives one row or two (default: one row)")
     check = commands.add_parser("check", help="compare the least widths with the built cells and signoff/pending")
     check.add_argument("cells", nargs="+", help="cells to check")
     check.add_argument("--cdl-dir", default="cdl", help="folder of CELL.cdl (cdl)")
@@ -750,21 +892,40 @@ def arguments(argv):
     return parser.parse_args(argv[1:])
 
 
-def solve(options, z3, rules, site_nm):
+def least_of(z3, what, netlist, rules, site_nm, options):
+    model = PlacementModel(z3, netlist, rules, site_nm, options.rlimit, options.seed)
+    least = model.least(f"{what}: least width")
+    if least is None:
+        raise CheckError(f"{what}: no placement fits at any width")
+    return least, model.solver.used
+
+
+def solve(options, z3, rules, site):
+    site_nm, site_height = site
     results = []
     for path in options.cdl:
         cell = os.path.splitext(os.path.basename(path))[0]
         netlist = read_cdl(path, cell)
-        model = PlacementModel(z3, netlist, rules, site_nm, options.rlimit, options.seed)
-        least = model.least(f"{cell}: least width")
-        if least is None:
-            raise CheckError(f"{cell}: no placement fits at any width")
-        results.append({"cell": cell, "sites": least["sites"], "width_nm": least["sites"] * site_nm,
-                        "rows": least["rows"], "rlimit_used": model.solver.used})
+        rows = macro_rows(os.path.join(options.lef_dir, f"{cell}.lef"), cell, site_height) if options.lef_dir else 1
+        if rows == 1:
+            least, used = least_of(z3, cell, netlist, rules, site_nm, options)
+            results.append({"cell": cell, "sites": least["sites"], "width_nm": least["sites"] * site_nm,
+                            "rows": least["rows"], "rlimit_used": used})
+            continue
+        halves, crossing = split_halves(netlist)
+        solved, used = {}, 0
+        for half in HALVES:
+            least, half_used = least_of(z3, f"{cell} {half} half", halves[half], rules, site_nm, options)
+            solved[half] = {"sites": least["sites"], "devices": [d["name"] for d in halves[half]["devices"]],
+                            "rows": least["rows"]}
+            used += half_used
+        sites = max(solved[half]["sites"] for half in HALVES)
+        results.append({"cell": cell, "sites": sites, "width_nm": sites * site_nm, "crossing": crossing,
+                        "halves": solved, "rlimit_used": used})
     print(json.dumps(results, indent=1))
 
 
-def check(options, z3, rules, site_nm):
+def check(options, z3, rules, site):
     layers = read_layer_numbers(kit_path(options.layers, LAYER_FILE)) if options.geometry else None
     if options.commit is None:
         options.commit = head_commit()
@@ -775,10 +936,13 @@ def check(options, z3, rules, site_nm):
                  "lef": os.path.join(options.lef_dir, f"{cell}.lef")}
         if options.geometry:
             paths["geometry"] = os.path.join(options.geometry, f"{cell}.json")
-        result = check_cell(z3, cell, paths, rules, site_nm, layers, options)
+        result = check_cell(z3, cell, paths, rules, site, layers, options)
         results.append(result)
         state = "miss" if result["miss"] else "no miss"
-        print(f"{cell}: check {result['check']['sites']} sites, generator {result['final_sites']}, greedy "
+        halves = ""
+        if result["rows_high"] == 2:
+            halves = " (" + ", ".join(f"{half} {result['halves'][half]['check']['sites']}" for half in HALVES) + ")"
+        print(f"{cell}: check {result['check']['sites']} sites{halves}, generator {result['final_sites']}, greedy "
               f"{result['greedy_sites']}: {state}")
 
     problems = judge_pending(results, options.pending)
@@ -797,11 +961,11 @@ def main(argv):
     try:
         z3 = load_z3()
         rules = read_rules(kit_path(options.rules, RULE_FILE))
-        site_nm = read_site_width(kit_path(options.kit_lef, CELL_LEF))
+        site = read_site_size(kit_path(options.kit_lef, CELL_LEF))
         if options.command == "solve":
-            solve(options, z3, rules, site_nm)
+            solve(options, z3, rules, site)
         else:
-            check(options, z3, rules, site_nm)
+            check(options, z3, rules, site)
     except CheckError as error:
         print(f"resolve: {error}", file=sys.stderr)
         return 1

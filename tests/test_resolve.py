@@ -186,10 +186,10 @@ class Widths(ResolveRun):
             self.assertEqual(solved["sites"], 4, cell)
             self.assertEqual(solved["width_nm"], 1920, cell)
 
-    def solve_committed(self, cell):
+    def solve_committed(self, cell, *extra):
         pdk_root = os.environ.get("PDK_ROOT")
         self.assertTrue(pdk_root, "PDK_ROOT must name the folder that holds ihp-sg13g2")
-        result = self.run_check("solve", os.path.join(REPOSITORY, "cdl", f"{cell}.cdl"))
+        result = self.run_check("solve", os.path.join(REPOSITORY, "cdl", f"{cell}.cdl"), *extra)
         self.assertEqual(result.returncode, 0, result.stderr)
         [solved] = json.loads(result.stdout)
         return solved
@@ -217,11 +217,130 @@ class Widths(ResolveRun):
         self.assertEqual(solved["sites"], 7)
         self.assertEqual(solved["width_nm"], 3360)
 
+    def test_tbuf_x8_worked_out(self):
+        # TBUF_X8 at double height, from the height of tests/cases/resolve/lef/TBUF_X8.lef, with the kit's rules.
+        # The lower half holds the output pair, eight columns of MN_OUT and MP_OUT with Y and the rails on
+        # alternate contacted diffusions: 2 * 510 + 7 * 510 = 4590 nm, 9.56 sites, so 10 sites.
+        # The upper half holds nine columns, each row one chain without a break:
+        #   nmos ENB | MN_ENB | VSS | MN_RA | NG | MN_RA | VSS | MN_RENB | NG | MN_RENB | VSS | MN_NEN_1 | n0_1
+        #        | MN_NA_1 | PG | MN_NA_2 | n0_2 | MN_NEN_2 | VSS
+        #   pmos ENB | MP_ENB | VDD | MP_NA | PG | MP_NA | VDD | MP_NEN | PG | MP_NEN | VDD | MP_RA_1 | p0_1
+        #        | MP_RENB_1 | NG | MP_RENB_2 | p0_2 | MP_RA_2 | VDD
+        # n0_1 and p0_1, then n0_2 and p0_2, share a boundary and stay uncontacted (480 each), the other six
+        # are contacted (510): 2 * 510 + 6 * 510 + 2 * 480 = 5040 nm, 10.5 sites, so 11 sites. Ten sites
+        # (4800 nm) would need an uncontacted diffusion at four boundaries of both rows, and each row has two.
+        solved = self.solve_committed("TBUF_X8", "--lef-dir", os.path.join(CASES, "lef"))
+        self.assertEqual((solved["halves"]["lower"]["sites"], solved["halves"]["upper"]["sites"]), (10, 11))
+        self.assertEqual((solved["sites"], solved["width_nm"]), (11, 5280))
+        self.assertEqual(sorted(solved["halves"]["lower"]["devices"]), ["MN_OUT", "MP_OUT"])
+        self.assertEqual(solved["crossing"], ["NG", "PG"])
+
     def test_limit_by_count(self):
         result = self.run_check("solve", os.path.join(CASES, "cdl", "PAIR_AB.cdl"), "--rules",
                                 os.path.join(CASES, "rules.json"), "--kit-lef", os.path.join(CASES, "kit.lef"),
                                 "--rlimit", "1")
         self.assert_fails_naming(result, "PAIR_AB", "rlimit of 1")
+
+
+class DoubleHeight(ResolveRun):
+    def solve_double(self, cell, rules=None, lef_dir=None):
+        return self.solve(os.path.join(CASES, "cdl", f"{cell}.cdl"), rules, None, "--lef-dir",
+                          lef_dir or os.path.join(CASES, "lef"))
+
+    def test_halves_and_the_wider_one(self):
+        # DBUF: the output pair below (two columns on a contacted Y, 2 * 510 + 510 = 1530 nm, 4 sites) and
+        # the inverter of its gate G above (one column, 2 * 510 = 1020 nm, 3 sites)
+        solved = self.solve_double("DBUF")
+        self.assertEqual((solved["halves"]["lower"]["sites"], solved["halves"]["upper"]["sites"]), (4, 3))
+        self.assertEqual((solved["sites"], solved["width_nm"]), (4, 1920))
+        self.assertEqual(solved["halves"]["upper"]["devices"], ["MN_G", "MP_G"])
+        self.assertEqual(solved["crossing"], ["G"])
+
+    def test_single_height_without_lef(self):
+        # the same transistors in one row pair: three columns, 2 * 510 + 2 * 510 = 2040 nm, 5 sites
+        self.assertEqual(self.solve(os.path.join(CASES, "cdl", "DBUF.cdl"))["sites"], 5)
+
+    def test_wider_half_just_past_its_limit(self):
+        # At Cnt.c = 25 the lower half fills its 3 sites exactly (2 * 465 + 510 = 1440 nm) and the upper
+        # half takes 2 * 465 = 930 nm, 2 sites. One nanometre more widens the lower half and the cell.
+        solved = self.solve_double("DBUF", self.rules(Cnt_c=0.025))
+        self.assertEqual((solved["sites"], solved["halves"]["lower"]["sites"], solved["halves"]["upper"]["sites"]),
+                         (3, 3, 2))
+        solved = self.solve_double("DBUF", self.rules(Cnt_c=0.026))
+        self.assertEqual((solved["sites"], solved["halves"]["lower"]["sites"], solved["halves"]["upper"]["sites"]),
+                         (4, 4, 2))
+
+    def test_units_of_a_stack_stay_together(self):
+        # MN_A and MP_A touch no output, but share their uncontacted n0 and p0 with MN_EN and MP_EN, which drive Y
+        solved = self.solve_double("DTINV")
+        self.assertEqual(sorted(solved["halves"]["lower"]["devices"]), ["MN_A", "MN_EN", "MP_A", "MP_EN"])
+        self.assertEqual(sorted(solved["halves"]["upper"]["devices"]), ["MN_ENB", "MP_ENB"])
+        self.assertEqual(solved["crossing"], ["EN", "ENB"])
+
+    def test_height_just_past_two_rows(self):
+        lef = self.variant(os.path.join(CASES, "lef", "DBUF.lef"), "BY 7.56", "BY 7.561",
+                           os.path.join("lef", "DBUF.lef"))
+        result = self.run_check("solve", os.path.join(CASES, "cdl", "DBUF.cdl"), "--rules",
+                                os.path.join(CASES, "rules.json"), "--kit-lef", os.path.join(CASES, "kit.lef"),
+                                "--lef-dir", os.path.dirname(lef))
+        self.assert_fails_naming(result, lef, "7561 nm high", "neither one row")
+
+    def check_dbuf(self, **options):
+        return self.check_cases("DBUF", pending=os.devnull, **options)
+
+    def test_check_of_the_halves(self):
+        result = self.check_dbuf()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("DBUF: check 4 sites (lower 4, upper 3), generator 4, greedy 4: no miss", result.stdout)
+        with open(os.path.join(self.out, "DBUF.json"), encoding="utf-8") as handle:
+            result = json.load(handle)
+        self.assertEqual(result["rows_high"], 2)
+        self.assertEqual({half: result["halves"][half]["check"]["sites"] for half in ("lower", "upper")},
+                         {"lower": 4, "upper": 3})
+
+    def test_lef_narrower_than_the_wider_half(self):
+        lef = self.variant(os.path.join(CASES, "lef", "DBUF.lef"), "SIZE 1.92", "SIZE 1.44",
+                           os.path.join("lef", "DBUF.lef"))
+        self.assert_fails_naming(self.check_dbuf(lef_dir=os.path.dirname(lef)), lef, "3 sites", "takes 4")
+
+    def test_cdl_without_pininfo(self):
+        cdl = self.variant(os.path.join(CASES, "cdl", "DBUF.cdl"), "*.PININFO A:I Y:O VDD:B VSS:B\n", "",
+                           os.path.join("cdl", "DBUF.cdl"))
+        self.assert_fails_naming(self.check_dbuf(cdl_dir=os.path.dirname(cdl)), cdl, "no *.PININFO")
+
+    def test_garbled_pininfo(self):
+        for old, new, text in (("Y:O", "Y:Q", "Y:Q is no PIN:I"), ("Y:O", "Z:O", "names Z, which is no port"),
+                               ("Y:O", "Y:I", "no output")):
+            cdl = self.variant(os.path.join(CASES, "cdl", "DBUF.cdl"), old, new, os.path.join("cdl", "DBUF.cdl"))
+            self.assert_fails_naming(self.check_dbuf(cdl_dir=os.path.dirname(cdl)), cdl, text)
+
+    def write_dbuf_geometry(self, upper_gate_left):
+        """Activ and GatPoly of DBUF drawn at double height: two lower columns 510 nm apart, and the upper
+        column, mirrored about the middle rail, with its gate from UPPER_GATE_LEFT."""
+        shapes = [[0, -150, 1920, 150], [0, 3630, 1920, 3930], [0, 7410, 1920, 7710],
+                  [300, 480, 1620, 1220], [300, 2180, 1620, 3300], [300, 4260, 1620, 5380], [300, 6340, 1620, 7080]]
+        shapes = [(1, rect) for rect in shapes]
+        shapes += [(5, [640, 300, 770, 3400]), (5, [1150, 300, 1280, 3400]),
+                   (5, [upper_gate_left, 4160, upper_gate_left + 130, 7260])]
+        geometry = {"cell": "DBUF", "width": 1920, "height": 7560,
+                    "shapes": [{"layer": layer, "datatype": 0, "rect": rect, "net": ""} for layer, rect in shapes]}
+        return self.write(os.path.join("geometry", "DBUF.json"), json.dumps(geometry, indent=1))
+
+    def test_drawn_columns_of_both_halves(self):
+        # the upper gate's centre stands 510 nm from the outline, the least that its row end allows
+        geometry = self.write_dbuf_geometry(445)
+        result = self.check_dbuf(geometry=os.path.dirname(geometry), layers=os.path.join(CASES, "layers.lyp"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        geometry = self.write_dbuf_geometry(444)
+        result = self.check_dbuf(geometry=os.path.dirname(geometry), layers=os.path.join(CASES, "layers.lyp"))
+        self.assert_fails_naming(result, "DBUF (upper half)", "do not fit")
+
+    def test_report_without_a_half(self):
+        with open(os.path.join(CASES, "reports", "DBUF.json"), encoding="utf-8") as handle:
+            report = json.load(handle)
+        del report["placement"]["upper"]
+        path = self.write(os.path.join("reports", "DBUF.json"), json.dumps(report))
+        self.assert_fails_naming(self.check_dbuf(reports=os.path.dirname(path)), path, "no placement upper object")
 
 
 class BadInputs(ResolveRun):
@@ -383,6 +502,28 @@ class Report(ResolveRun):
             placed = ", ".join(item["device"] + (" (flipped)" if item["flipped"] else "") for item in rows[row])
             self.assertIn(f"| PAIR_AB | {name} | {placed} |", lines)
         self.assertTrue(any("commit `0123abc`" in line for line in lines))
+
+    def test_report_of_the_halves(self):
+        self.assertEqual(self.check_cases("DBUF", pending=os.devnull).returncode, 0)
+        output, result = self.run_report("DBUF")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        with open(output, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+        self.assertIn("| DBUF | 4 | 4 | 4 | 4 | no | no |", lines)
+        self.assertIn("| DBUF | lower | 4 | 4 | 4 | 4 |", lines)
+        self.assertIn("| DBUF | upper | 3 | 3 | 3 | 3 |", lines)
+        self.assertIn("| DBUF | upper nmos | MN_G |", lines)
+
+    def test_half_wider_than_its_cell(self):
+        self.assertEqual(self.check_cases("DBUF", pending=os.devnull).returncode, 0)
+        path = os.path.join(self.out, "DBUF.json")
+        with open(path, encoding="utf-8") as handle:
+            result = json.load(handle)
+        result["halves"]["upper"]["check"]["sites"] = 5
+        with open(path, "w", encoding="utf-8") as handle:
+            json.dump(result, handle)
+        output, run = self.run_report("DBUF")
+        self.assert_fails_naming(run, path, "wider half takes 5")
 
     def test_missing_result(self):
         self.assertEqual(self.check_cases().returncode, 0)

@@ -1,0 +1,10 @@
+VERSION 5.7 ;
+
+MACRO DTINV
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.92 BY 7.56 ;
+  SITE ixsel_DoubleSite ;
+END DTINV
+
+END LIBRARY
