@@ -18,6 +18,7 @@ SITE_WIDTH_NM = 480
 KIT_CELLS = {
     "MUX2I_X1": ["sg13g2_mux2_1"],
     "TINV_X1": ["sg13g2_ebufn_2", "sg13g2_einvn_2"],
+    "TBUF_X8": ["sg13g2_ebufn_8"],
 }
 
 

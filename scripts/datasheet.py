@@ -14,6 +14,7 @@ has matplotlib, such as Debian's python3 with python3-matplotlib:
 import argparse
 import itertools
 import json
+import math
 import os
 import re
 import shlex
@@ -54,7 +55,12 @@ FAMILY_NAMES = {
 NEAREST_KIT_CELL = {
     "MUX2I_X1": "sg13g2_mux2_1",
     "TINV_X1": "sg13g2_einvn_2",
+    "TBUF_X8": "sg13g2_ebufn_8",
 }
+
+# the skew bench's load, as the specification's skew rows state it
+SKEW_LOAD_FF_PER_DRIVE = 10
+ROW_HEIGHT_NM = 3780
 
 # The edge names of each timing type, for cell_rise and cell_fall. A disable arc's cell_rise is the
 # output leaving 0 for high impedance, and its cell_fall leaving 1.
@@ -418,6 +424,11 @@ FOOTER_TOP = 0.04
 PLOTS_TOP = 0.595
 RIGHT_EDGE = 0.97
 
+# the picture's column, left of the truth table and below the function line, and the least room of a tick label
+PICTURE_RIGHT = 0.52
+PICTURE_TOP = 0.925
+TICK_LABEL_INCHES = 0.25
+
 # the advance of DejaVu Sans Mono, in ems
 MONO_ADVANCE = 0.602
 
@@ -498,12 +509,30 @@ def draw_picture(sheet, figure, left):
     axes.set_ylim(box[1], box[3])
     axes.set_aspect("equal")
     site_count = int(round(width_um * 1000 / SITE_WIDTH_NM))
-    axes.set_xticks([k * SITE_WIDTH_NM / 1000 for k in range(site_count + 1)])
+    ticks = [k * SITE_WIDTH_NM / 1000 for k in range(site_count + 1)]
+    axes.set_xticks(ticks)
+
+    # Label every site, or every second or more where the picture is drawn small, as a tall cell is.
+    axes.apply_aspect()
+    site_inches = axes.get_position().width * A4_INCHES[0] * SITE_WIDTH_NM / 1000 / (box[2] - box[0])
+    step = max(1, math.ceil(TICK_LABEL_INCHES / site_inches))
+    axes.set_xticklabels([f"{tick:.2f}" if k % step == 0 else "" for k, tick in enumerate(ticks)])
     axes.tick_params(labelsize=5.5)
-    axes.set_xlabel("x (µm), a tick at every site", fontsize=6.5)
+    label = "x (µm), a tick at every site" + (f", labelled at every {step}" if step > 1 else "")
+    axes.set_xlabel(label, fontsize=6.5)
     axes.set_ylabel("y (µm)", fontsize=6.5)
-    axes.set_title(f"Layout: {sheet['sites']} sites, {width_um:.2f} × {height_um:.2f} µm, LEF boundary dashed\n"
-                   f"The kit's nearest cell {sheet['kit_cell']}: {sheet['kit_sites']} sites", fontsize=7)
+    if sheet["rows_high"] == 1:
+        title = (f"Layout: {sheet['sites']} sites, {width_um:.2f} × {height_um:.2f} µm, LEF boundary dashed\n"
+                 f"The kit's nearest cell {sheet['kit_cell']}: {sheet['kit_sites']} sites")
+    else:
+        # a double site is two rows high, so the kit cell is compared by area as well
+        title = (f"Layout: {sheet['sites']} double-height sites, {width_um:.2f} × {height_um:.2f} µm, "
+                 f"{width_um * height_um:.2f} µm²\n"
+                 f"LEF boundary dashed. The kit's nearest cell {sheet['kit_cell']}:\n"
+                 f"{sheet['kit_sites']} sites of one row, {sheet['kit_area_um2']:.2f} µm²")
+    axes.set_title(title, fontsize=7)
+
+    picture_fits(sheet["cell"], figure, axes, left)
 
     # layer key, four to a row
     for k, (name, colour) in enumerate(layers):
@@ -512,6 +541,20 @@ def draw_picture(sheet, figure, left):
         figure.add_artist(Rectangle((x, y - 0.0035), 0.010, 0.007, facecolor=colour, edgecolor="black",
                                     linewidth=0.3, transform=figure.transFigure))
         figure.text(x + 0.013, y, name, fontsize=5.5, va="center")
+
+
+def picture_fits(cell, figure, axes, left):
+    """Fails when the picture's title leaves the column of the picture or its tick labels overlap."""
+    figure.draw_without_rendering()
+    to_figure = figure.transFigure.inverted()
+    title = axes.title.get_window_extent().transformed(to_figure)
+    if title.x0 < left - 0.05 or title.x1 > PICTURE_RIGHT or title.y1 > PICTURE_TOP:
+        raise DatasheetError(f"the layout title of cell {cell} does not fit above its picture")
+    labels = sorted((label.get_window_extent().transformed(to_figure) for label in axes.get_xticklabels()
+                     if label.get_visible() and label.get_text()), key=lambda box: box.x0)
+    for one, other in zip(labels, labels[1:]):
+        if one.x1 > other.x0:
+            raise DatasheetError(f"the x labels of the layout of cell {cell} overlap")
 
 
 def draw_plots(sheet, figure, left):
@@ -608,7 +651,7 @@ def page(sheet):
     if reasons:
         y = sheet_page.note(x, y, f"Not measured because {' and '.join(reasons)}.")
     sheet_page.note(x, y, f"The slowest {sheet['skew_arc']} delay minus the slowest data to "
-                    f"{sheet['skew_output']} delay, from signoff's skew bench with 10 fF on "
+                    f"{sheet['skew_output']} delay, from signoff's skew bench with {sheet['skew_load_ff']} fF on "
                     f"{sheet['skew_output']} and 50 ps input ramps. Specification {limit}.")
     sheet_page.above(PLOTS_TOP, "truth table, pins and skew")
 
@@ -663,6 +706,8 @@ def gather(cell, args, libraries, kit_lef, commit, command):
     for key in ("family", "function", "drive"):
         if key not in spec:
             raise DatasheetError(f"{spec_path}: the cell spec has no {key}")
+    if isinstance(spec["drive"], bool) or not isinstance(spec["drive"], int) or spec["drive"] < 1:
+        raise DatasheetError(f"{spec_path}: drive {spec['drive']!r} is no count of one or more")
     if spec["family"] not in FAMILY_NAMES:
         raise DatasheetError(f"{spec_path}: family {spec['family']} has no name in scripts/datasheet.py")
     if cell not in NEAREST_KIT_CELL or NEAREST_KIT_CELL[cell] not in KIT_CELLS.get(cell, []):
@@ -673,7 +718,10 @@ def gather(cell, args, libraries, kit_lef, commit, command):
     lef = os.path.join(args.lef_dir, f"{cell}.lef")
     width_nm, height_nm = cell_size_nm(lef, cell)
     kit_cell = NEAREST_KIT_CELL[cell]
-    kit_width_nm = cell_size_nm(kit_lef, kit_cell)[0]
+    kit_width_nm, kit_height_nm = cell_size_nm(kit_lef, kit_cell)
+    if height_nm % ROW_HEIGHT_NM or height_nm // ROW_HEIGHT_NM not in (1, 2):
+        raise DatasheetError(f"{lef}: cell {cell} is {height_nm / 1000:g} µm high, neither one row nor two of "
+                             f"{ROW_HEIGHT_NM / 1000:g} µm")
 
     tt = libraries["tt"]
     inputs = [pin.name() for pin in pins_of(tt, cell, "input")]
@@ -706,6 +754,8 @@ def gather(cell, args, libraries, kit_lef, commit, command):
         "sites": sites(width_nm),
         "kit_cell": kit_cell,
         "kit_sites": sites(kit_width_nm),
+        "kit_area_um2": kit_width_nm * kit_height_nm / 1e6,
+        "rows_high": height_nm // ROW_HEIGHT_NM,
         "truth": truth_table(inputs, outputs),
         "outputs": [name for name, _, _ in outputs],
         "pins": pin_rows(tt, cell),
@@ -719,6 +769,7 @@ def gather(cell, args, libraries, kit_lef, commit, command):
         "skew": skew_figures(args.values, args.limits, cell),
         "skew_arc": f"{pins.select} to {pins.output}",
         "skew_output": pins.output,
+        "skew_load_ff": SKEW_LOAD_FF_PER_DRIVE * spec["drive"],
         "commit": commit,
         "command": command,
     }

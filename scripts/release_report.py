@@ -37,6 +37,7 @@ Pins = namedtuple("Pins", "output data select enable")
 PINS = {
     "MUX2I_X1": Pins("Y", ("D0", "D1"), "S", False),
     "TINV_X1": Pins("Y", ("A",), "EN", True),
+    "TBUF_X8": Pins("Y", ("A",), "EN", True),
     "sg13g2_mux2_1": Pins("X", ("A0", "A1"), "S", False),
     "sg13g2_ebufn_2": Pins("Z", ("A",), "TE_B", True),
     "sg13g2_einvn_2": Pins("Z", ("A",), "TE_B", True),

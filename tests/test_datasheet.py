@@ -16,7 +16,8 @@ SCRIPT = os.path.join(REPOSITORY, "scripts", "datasheet.py")
 CASES = os.path.join(REPOSITORY, "tests", "cases", "datasheet")
 KIT_LEF = os.path.join(REPOSITORY, "tests", "cases", "cells_report", "kit.lef")
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
-CELLS = ("MUX2I_X1", "TINV_X1")
+CELLS = ("MUX2I_X1", "TINV_X1", "TBUF_X8")
+ROW_NM = 3780
 
 # The page needs matplotlib, which Debian's python3 has and the Python that ctest runs (PYTHON_EXE) has not.
 PAGE_PYTHON = os.environ.get("DATASHEET_PYTHON", "/usr/bin/python3")
@@ -79,16 +80,22 @@ def table_line(lines, *start):
 
 # layouts
 
-def write_gds(path, cell_name):
-    """A small cell on the kit's Activ, GatPoly, Metal1 and boundary layers, with a label on Metal1 text."""
+def write_gds(path, cell_name, rows=1, width=2400):
+    """A small cell on the kit's Activ, GatPoly, Metal1 and boundary layers, with a label on Metal1 text. A cell
+    of two rows repeats the devices of the first, mirrored about the middle rail."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(cell_name)
-    for layer, datatype, box in ((189, 4, (0, 0, 2400, 3780)), (1, 0, (300, 400, 2100, 1200)),
-                                 (5, 0, (900, 300, 1030, 3400)), (8, 0, (0, 3560, 2400, 4000)),
-                                 (8, 0, (0, -220, 2400, 220))):
+    height = rows * ROW_NM
+    boxes = [(189, 4, (0, 0, width, height))]
+    boxes += [(8, 0, (0, k * ROW_NM - 220, width, k * ROW_NM + 220)) for k in range(rows + 1)]
+    for layer, datatype, (x0, y0, x1, y1) in ((1, 0, (300, 400, 2100, 1200)), (5, 0, (900, 300, 1030, 3400))):
+        boxes.append((layer, datatype, (x0, y0, x1, y1)))
+        if rows == 2:
+            boxes.append((layer, datatype, (x0, height - y1, x1, height - y0)))
+    for layer, datatype, box in boxes:
         cell.shapes(layout.layer(layer, datatype)).insert(kdb.Box(*box))
-    cell.shapes(layout.layer(8, 25)).insert(kdb.Text("VDD", kdb.Trans(1200, 3780)))
+    cell.shapes(layout.layer(8, 25)).insert(kdb.Text("VDD", kdb.Trans(width // 2, ROW_NM)))
     layout.write(path)
 
 
@@ -102,6 +109,7 @@ class Run:
         os.makedirs(self.gds_dir)
         for cell in CELLS:
             write_gds(os.path.join(self.gds_dir, f"{cell}.gds"), cell)
+        write_gds(os.path.join(self.gds_dir, "TBUF_X8.gds"), "TBUF_X8", rows=2, width=5760)
         self.inputs = {
             "--gds-dir": self.gds_dir,
             "--lef-dir": case("lef"),
@@ -151,7 +159,7 @@ class Pages(unittest.TestCase):
         cls.work.folder.cleanup()
 
     def test_pages_and_nothing_else(self):
-        self.assertEqual(self.work.pdfs(), ["MUX2I_X1.pdf", "TINV_X1.pdf"])
+        self.assertEqual(self.work.pdfs(), ["MUX2I_X1.pdf", "TBUF_X8.pdf", "TINV_X1.pdf"])
         for cell in CELLS:
             self.assertEqual(page_count(os.path.join(self.work.out, f"{cell}.pdf")), 1, cell)
 
@@ -194,8 +202,40 @@ class Pages(unittest.TestCase):
         self.assertIn("The kit's nearest cell sg13g2_mux2_1: 10 sites", lines)
         self.assertEqual(table_line(lines, "tt"), ["tt", "+16.3 ps (layout netlist)"])
         self.assertEqual(table_line(lines, "ss"), ["ss", "+23.1 ps (layout netlist)"])
+        self.assertIn("x (µm), a tick at every site", lines)
+        self.assertIn("from signoff's skew bench with 10 fF on Y and 50 ps input ramps. Specification", text)
         self.assertIn(f"Commit {COMMIT}. Made by ", text)
-        self.assertIn("scripts/datasheet.py MUX2I_X1 TINV_X1 --out ", text)
+        self.assertIn("scripts/datasheet.py MUX2I_X1 TINV_X1 TBUF_X8 --out ", text)
+
+    def test_double_height_page(self):
+        # TBUF_X8 is 5.76 by 7.56 µm (43.55 µm²) and sg13g2_ebufn_8 of the kit 12 by 3.78 µm (45.36 µm²)
+        lines = self.lines["TBUF_X8"]
+        text = " ".join(lines)
+        self.assertIn("Layout: 12 double-height sites, 5.76 × 7.56 µm, 43.55 µm²", lines)
+        self.assertIn("LEF boundary dashed. The kit's nearest cell sg13g2_ebufn_8:", lines)
+        self.assertIn("25 sites of one row, 45.36 µm²", lines)
+        # the picture is half as large as a single-height cell's, so its x labels stand at every second site
+        self.assertIn("x (µm), a tick at every site, labelled at every 2", lines)
+        self.assertIn("0.96", lines)
+        self.assertNotIn("0.48", lines)
+        self.assertEqual(table_line(lines, "tt"), ["tt", "+24.7 ps (layout netlist)"])
+        self.assertEqual(table_line(lines, "ss"), ["ss", "+36.2 ps (layout netlist)"])
+        self.assertIn("from signoff's skew bench with 80 fF on Y and 50 ps input ramps. Specification", text)
+        self.assertIn("skew_tbuf_x8: -10 to 10 ps.", text)
+
+    def test_three_state_buffer_against_liberty(self):
+        # at 0.3294 ns and 0.5184 pF: cell_rise of A to Y (0.342631 ns in ixsel_tt.lib, 0.502625 ns in
+        # ixsel_ss.lib), cell_fall of the enable arc (0.353659 and 0.542491 ns) and cell_rise and cell_fall
+        # of the disable arc in ixsel_tt.lib (0.161124 and 0.13113 ns)
+        lines = self.lines["TBUF_X8"]
+        rise = table_line(lines, "A to Y rise", "-")
+        self.assertEqual((rise[3], rise[6]), ("342.6", "502.6"))
+        enable = table_line(lines, "EN to Y, Z to 0", "-")
+        self.assertEqual((enable[3], enable[6]), ("353.7", "542.5"))
+        self.assertEqual(table_line(lines, "EN to Y, 0 to Z", "-")[3], "161.1")
+        self.assertEqual(table_line(lines, "EN to Y, 1 to Z", "-")[3], "131.1")
+        start = lines.index("EN  A  Y")
+        self.assertEqual(lines[start + 1:start + 4], ["0   x  Z", "1   0  0", "1   1  1"])
 
 
 class DatasheetRun(unittest.TestCase):
@@ -259,6 +299,25 @@ class Failures(DatasheetRun):
         lef_dir = case("lef_garbled")
         self.assertIn("unreadable SIZE", self.assert_fails_naming(os.path.join(lef_dir, "MUX2I_X1.lef"),
                                                                   lef_dir=lef_dir))
+
+
+class Heights(DatasheetRun):
+    def run_with_height(self, height):
+        os.makedirs(os.path.join(self.work.folder.name, "lef_height"))
+        lef = self.work.variant(case("lef", "TBUF_X8.lef"), "BY 7.56", f"BY {height}",
+                                os.path.join("lef_height", "TBUF_X8.lef"))
+        return self.work.script(cells=("TBUF_X8",), lef_dir=os.path.dirname(lef))
+
+    def test_two_rows(self):
+        result = self.run_with_height("7.56")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(self.work.pdfs(), ["TBUF_X8.pdf"])
+
+    def test_height_just_past_two_rows(self):
+        result = self.run_with_height("7.561")
+        self.assertEqual(result.returncode, 1, result.stderr)
+        self.assertIn("cell TBUF_X8 is 7.561 µm high, neither one row nor two of 3.78 µm", result.stderr)
+        self.assertEqual(self.work.pdfs(), [])
 
 
 class PageLength(DatasheetRun):

@@ -86,10 +86,12 @@ CELLS. `make check` builds the datasheets too, so CI shows that they still build
 cell's function and a truth table from the Liberty function and three_state. It lists the pins with
 their direction and capacitance from the tt Liberty, where a three-state output's capacitance is
 taken with the driver off. A picture of the layout from build/gds in the kit's layer colours gives
-the width in sites beside the kit's nearest cell. Delay and output slew are plotted against load at
+the width in sites beside the kit's nearest cell. A double-height cell such as TBUF_X8 is drawn at
+the same picture height as a single-height one, so at half the scale, and its area is given beside
+the kit cell's because its sites are two rows high. Delay and output slew are plotted against load at
 the middle slew of the grid for every arc at tt and ss, and a table gives them at the first, middle
 and last load. The leakage of every state, the internal energy of every arc and the skew figure of
-the skew bench at both corners follow. The footer names the commit and the command that made the
+the skew bench at both corners follow, with the bench's load of 10 fF per unit of drive. The footer names the commit and the command that made the
 page.
 
 scripts/datasheet.py draws the page with matplotlib from Debian's python3-matplotlib 3.10, which
