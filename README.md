@@ -86,10 +86,12 @@ CELLS. `make check` builds the datasheets too, so CI shows that they still build
 cell's function and a truth table from the Liberty function and three_state. It lists the pins with
 their direction and capacitance from the tt Liberty, where a three-state output's capacitance is
 taken with the driver off. A picture of the layout from build/gds in the kit's layer colours gives
-the width in sites beside the kit's nearest cell. Delay and output slew are plotted against load at
+the width in sites beside the kit's nearest cell. A double-height cell such as TBUF_X8 is drawn at
+the same picture height as a single-height one, so at half the scale, and its area is given beside
+the kit cell's because its sites are two rows high. Delay and output slew are plotted against load at
 the middle slew of the grid for every arc at tt and ss, and a table gives them at the first, middle
 and last load. The leakage of every state, the internal energy of every arc and the skew figure of
-the skew bench at both corners follow. The footer names the commit and the command that made the
+the skew bench at both corners follow, with the bench's load of 10 fF per unit of drive. The footer names the commit and the command that made the
 page.
 
 scripts/datasheet.py draws the page with matplotlib from Debian's python3-matplotlib 3.10, which
@@ -143,6 +145,14 @@ then asks for a row `resolve:CELL` in signoff/pending, and fails when the row is
 with no miss behind it. reports/resolve.md gives the widths by the generator, by greedy and by the
 check. At commit 275eacd the check places MUX2I_X1 in 7 sites against the generator's 8, because
 none of the generator's placements of 7 sites routes, and TINV_X1 in 5 sites like the generator.
+
+A double-height cell, whose LEF is two rows (7.56 µm) high, is checked half by half. The check reads
+the split from the CDL's own ports and directions: every unit that drives an output port goes to the
+lower half and the rest to the upper half, where a unit is a group of transistors joined by
+uncontacted shared diffusions. Each half is placed with its own model, and the wider half gives the
+cell's width. At commit 864a676 the check places TBUF_X8 in 11 sites (lower half 10, upper half 11)
+against the generator's 12, whose upper half holds a spacer column, so signoff/pending has the row
+resolve:TBUF_X8.
 
 ## Planted faults
 
