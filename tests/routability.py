@@ -2,7 +2,9 @@
 """Writes a dense block of our row cells among kit cells and routes it with OpenROAD (tests/routability.tcl).
 
 Every row cell of the given LEF files is placed in both flips of both row orientations and at every
-offset of the site grid against the Metal2 tracks, abutting kit cells and our own cells. The cells are
+offset of the site grid against the Metal2 tracks, abutting kit cells and our own cells. Double-height
+cells take the row pairs that share a VDD rail, below the single-height cells, and keep clear of the
+platform's power stripes except for one probe under each of the first two stripes. The cells are
 joined into a small circuit around kit flip-flops, as block.toml describes.
 """
 
@@ -27,8 +29,15 @@ BLOCK = SOURCE / "tests" / "cases" / "routability" / "block.toml"
 SCRIPT = SOURCE / "tests" / "routability.tcl"
 KIT_LEF_DIR = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
 TRACKS = "platforms/ihp-sg13g2/make_tracks.tcl"
+PDN = "platforms/ihp-sg13g2/pdn.tcl"
+DOUBLE_ROWS = SOURCE / "lef" / "ixsel_double_rows.tcl"
 SITE = "CoreSite"
+DOUBLE_SITE = "ixsel_DoubleSite"
 SITES_LEF = "ixsel_sites.lef"
+# room between the power ring and the die edge
+RING_CLEARANCE = 1000
+# Room beside each stripe, beyond its width, that the double-height cells of the coverage keep clear of.
+STRIPE_CLEARANCE = 500
 ORIENTS = (("R0", "MY"), ("MX", "R180"))
 WIDTH_TRIES = 200
 
@@ -132,7 +141,7 @@ def read_macro(body, path, name, width, height):
 
 
 def lef_files(arguments):
-    """LEF files from files and folders; a folder gives its *.lef except the site LEF."""
+    """LEF files from files and folders; a folder gives its site LEF first, then the LEF of each cell."""
     files = []
     for argument in arguments:
         path = pathlib.Path(argument)
@@ -140,6 +149,8 @@ def lef_files(arguments):
             found = sorted(lef for lef in path.glob("*.lef") if lef.name != SITES_LEF)
             if not found:
                 raise BlockError(f"{path}: no LEF files")
+            if (path / SITES_LEF).is_file():
+                files.append(path / SITES_LEF)
             files.extend(found)
         elif path.is_file():
             files.append(path)
@@ -163,6 +174,55 @@ def metal2_pitch(flow_home):
                 raise BlockError(f"{path}: the Metal2 line has no -x_pitch: {line}")
             return nanometres(options["-x_pitch"], path, "the Metal2 x pitch")
     raise BlockError(f"{path}: no make_tracks line for Metal2")
+
+
+def power_grid(flow_home):
+    """The grid of pdn.tcl: the (offset, pitch, width) in nm of the stripes on the layer that joins the Metal1
+    rails, the least core side in nm that pdngen needs for every stripe layer's pair of VDD and VSS stripes,
+    and the distance in nm that the ring reaches out from the core. The stripes of VDD and VSS alternate at
+    half the pitch from the offset, measured from the core edge."""
+    path = pathlib.Path(flow_home) / PDN
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BlockError(f"{path}: cannot read the platform's power grid ({error.strerror})") from None
+    commands = []
+    for line in text.replace("\\\n", " ").splitlines():
+        words = [word.strip("{}") for word in line.split("#", 1)[0].split()]
+        if words:
+            options = {}
+            for k, word in enumerate(words[1:], 1):
+                if word.startswith("-"):
+                    options[word] = words[k + 1] if k + 1 < len(words) and not words[k + 1].startswith("-") else ""
+            commands.append((words[0], options, words))
+    top = None
+    for name, _, words in commands:
+        if name == "add_pdn_connect" and "-layers" in words and words[words.index("-layers") + 1:][:1] == ["Metal1"]:
+            top = words[words.index("-layers") + 2]
+    if top is None:
+        raise BlockError(f"{path}: no add_pdn_connect from Metal1")
+    stripes = {}
+    for name, options, _ in commands:
+        if name == "add_pdn_stripe" and "-followpins" not in options:
+            layer = options.get("-layer")
+            for key in ("-width", "-pitch", "-offset"):
+                if not options.get(key):
+                    raise BlockError(f"{path}: the {layer} stripes have no {key}")
+            stripes[layer] = tuple(nanometres(options[key], path, f"the {layer} stripe {key}")
+                                   for key in ("-offset", "-pitch", "-width"))
+    if top not in stripes:
+        raise BlockError(f"{path}: no add_pdn_stripe on {top}")
+    least = max(offset + pitch // 2 + width for offset, pitch, width in stripes.values())
+    ring = 0
+    for name, options, _ in commands:
+        if name == "add_pdn_ring":
+            values = {}
+            for key in ("-widths", "-spacings", "-core_offsets"):
+                if not options.get(key):
+                    raise BlockError(f"{path}: the ring has no {key} of one value")
+                values[key] = nanometres(options[key], path, f"the ring {key}")
+            ring = max(ring, values["-core_offsets"] + 2 * values["-widths"] + values["-spacings"])
+    return stripes[top], least, ring
 
 
 # block description
@@ -252,6 +312,8 @@ class Cell:
     inputs: dict = field(default_factory=dict)
     bus: str = ""
     unit_driver: str = ""
+    height: int = 1
+    probe: bool = False
 
 
 @dataclass
@@ -261,11 +323,15 @@ class Unit:
 
 
 class Floorplan:
-    """Rows of units and kit cells, and the offset coverage of our cells."""
+    """Rows of units and kit cells, and the offset coverage of our cells. Double-height cells take the
+    lowest row pairs, with kit cells beside them in the lower row and our single-height cells in the upper."""
 
-    def __init__(self, ours, kit, block, period):
+    def __init__(self, ours, kit, block, period, doubles=None, bands=None):
         self.ours, self.kit, self.block, self.period = ours, kit, block, period
+        self.doubles = doubles or {}
+        self.bands = bands
         self.counter = 0
+        self.single_counter = 0
         self.names = {}
 
     def name(self, prefix):
@@ -283,28 +349,48 @@ class Floorplan:
         self.counter += 1
         return cell
 
-    def our_cell(self, master, flip):
-        return Cell(self.name(f"{master.lower()}_"), master, self.ours[master].width // self.site, "ours", flip=flip)
+    def next_neighbour(self, ahead):
+        return self.block["neighbours"][(self.counter + ahead) % len(self.block["neighbours"])]
 
-    def pack(self, rows, width, site):
-        """Places every unit and kit cell in ROWS rows of WIDTH sites; False when they do not fit."""
-        self.site, self.counter, self.names = site, 0, {}
+    def our_cell(self, master, flip):
+        macro = self.ours.get(master) or self.doubles[master]
+        cell = Cell(self.name(f"{master.lower()}_"), master, macro.width // self.site, "ours", flip=flip)
+        cell.height = 2 if master in self.doubles else 1
+        return cell
+
+    def width_of(self, master):
+        macro = self.ours.get(master) or self.doubles.get(master) or self.kit[master]
+        return macro.width // self.site
+
+    def pack(self, rows, width, site, area=None):
+        """Places every unit and kit cell in ROWS rows of WIDTH sites, with kit cells added up to AREA
+        site-rows when it is given; False when they do not fit."""
+        self.site, self.counter, self.single_counter, self.names = site, 0, 0, {}
         self.rows = [[] for _ in range(rows)]
+        self.reserved = [0] * rows
+        self.padded = 0
+        first = 0
+        if self.doubles:
+            first = self.pack_doubles(width)
+            if first is None:
+                return False
         variants = [(cell, flip) for cell in self.ours for flip in (0, 1)]
         for parity in (0, 1):
-            if not self.pack_parity(parity, variants, width):
+            if not self.pack_parity(parity, variants, width, first):
                 return False
+        if area:
+            self.pad(width, area)
         return self.pack_extras(width)
 
-    def pack_parity(self, parity, variants, width):
+    def pack_parity(self, parity, variants, width, first):
         pairs = [(a, b) for a in variants for b in variants]
         uncovered = {(cell, flip, offset) for cell, flip in variants for offset in range(self.period)}
-        for r in range(parity, len(self.rows), 2):
+        for r in range(first + parity, len(self.rows), 2):
             position = 0
             while pairs or uncovered:
-                kinds, gap, covered = self.choose(pairs, uncovered, variants, position)
-                masters = [self.block["neighbours"][(self.counter + k) % len(self.block["neighbours"])]
-                           for k in (0, 1)]
+                left_width = self.width_of(self.next_neighbour(0))
+                kinds, gap, covered = self.choose(pairs, uncovered, variants, position, left_width)
+                masters = [self.next_neighbour(k) for k in (0, 1)]
                 span = gap + sum(self.kit[m].width for m in masters) // self.site
                 span += sum(self.ours[master].width for master, _ in kinds) // self.site
                 if position + span > width:
@@ -324,9 +410,103 @@ class Floorplan:
                     pairs.remove(tuple(kinds))
         return not pairs and not uncovered
 
-    def choose(self, pairs, uncovered, variants, position):
+    def band_sites(self, width):
+        """The stripes over the rows as (first, end, centre) in sites from the core edge, with the
+        clearance of the coverage cells."""
+        offset, pitch, stripe = self.bands
+        bands = []
+        k = 0
+        while offset + k * pitch // 2 - stripe // 2 < width * self.site:
+            centre = offset + k * pitch // 2
+            first = (centre - stripe // 2 - STRIPE_CLEARANCE) // self.site
+            end = -(-(centre + stripe // 2 + STRIPE_CLEARANCE) // self.site)
+            bands.append((first, end, centre // self.site))
+            k += 1
+        return bands
+
+    def pack_doubles(self, width):
+        """Packs the double-height units into the row pairs that share VDD, R0 pairs (even) and MX pairs
+        (odd) in turn, and a probe under each of the first two stripes; the first free row, or None."""
+        variants = [(cell, flip) for cell in self.doubles for flip in (0, 1)]
+        bands = self.band_sites(width)
+        if len(bands) < 2:
+            return None
+        probe_width = self.width_of(next(iter(self.doubles)))
+        # The probes' pair keeps room for a probe right of the cut under each stripe, for the legaliser.
+        probe_bands = [(centre - probe_width // 2 - 1, centre + probe_width + self.period, centre)
+                       for _, _, centre in bands[:2]]
+        if probe_bands[-1][1] > width:
+            return None
+        used = 0
+        for parity in (0, 1):
+            pairs = [(a, b) for a in variants for b in variants]
+            uncovered = {(cell, flip, offset) for cell, flip in variants for offset in range(self.period)}
+            j = parity
+            while pairs or uncovered:
+                if 2 * j + 1 >= len(self.rows):
+                    return None
+                blocked = probe_bands + bands[2:] if j == 0 else bands
+                if not self.pack_pair(2 * j, parity, pairs, uncovered, variants, width, blocked):
+                    return None
+                used = max(used, j + 1)
+                j += 2
+        for first, end, centre in probe_bands:
+            cell = self.our_cell(next(iter(self.doubles)), 0)
+            cell.x, cell.row, cell.orient, cell.probe = centre - probe_width // 2, 0, ORIENTS[0][0], True
+            self.rows[0].append(Unit([cell], cell.x))
+            for r in (0, 1):
+                self.reserved[r] = max(self.reserved[r], end)
+        return 2 * used
+
+    def pack_pair(self, r, parity, pairs, uncovered, variants, width, blocked):
+        """Fills the row pair from row R with double-height units; False when not one fits."""
+        position = 0
+        placed = False
+        singles = [(cell, flip) for cell in self.ours for flip in (0, 1)]
+        while pairs or uncovered:
+            lower = [self.next_neighbour(k) for k in (0, 1)]
+            upper = ([singles[(self.single_counter + k) % len(singles)][0] for k in (0, 1)] if singles
+                     else [self.next_neighbour(k + 2) for k in (0, 1)])
+            left_width = max(self.width_of(lower[0]), self.width_of(upper[0]))
+            right_width = max(self.width_of(lower[1]), self.width_of(upper[1]))
+            kinds, gap, covered = self.choose(pairs, uncovered, variants, position, left_width)
+            start = position + gap + left_width
+            end = start + sum(self.width_of(master) for master, _ in kinds)
+            clash = [band for band in blocked if position + gap < band[1] and end + right_width > band[0]]
+            if clash:
+                position = max(position + 1, clash[0][1])
+                continue
+            if end + right_width > width:
+                return placed
+            units = []
+            for row, flank in ((r, "kit"), (r + 1, "ours" if singles else "kit")):
+                if flank == "kit":
+                    left, right = self.neighbour(), self.neighbour()
+                else:
+                    left, right = (self.our_cell(*singles[(self.single_counter + k) % len(singles)]) for k in (0, 1))
+                    self.single_counter += 1
+                left.x, right.x = start - left.width, end
+                for cell in (left, right):
+                    cell.row, cell.orient = row, ORIENTS[row % 2][cell.flip]
+                units += [left, right]
+            x = start
+            doubles = []
+            for master, flip in kinds:
+                cell = self.our_cell(master, flip)
+                cell.x, cell.row, cell.orient = x, r, ORIENTS[parity][flip]
+                x += cell.width
+                doubles.append(cell)
+            self.rows[r].append(Unit([units[0], *doubles, units[1]], units[0].x))
+            self.rows[r + 1].append(Unit([units[2], units[3]], units[2].x))
+            placed = True
+            position = end + right_width
+            uncovered -= covered
+            if len(kinds) == 2:
+                pairs.remove(tuple(kinds))
+        return True
+
+    def choose(self, pairs, uncovered, variants, position, left_width):
         """The next unit's cells, gap and newly covered offsets: pairs first, singles for what is left."""
-        left_width = self.kit[self.block["neighbours"][self.counter % len(self.block["neighbours"])]].width // self.site
         best = None
         candidates = [list(pair) for pair in pairs] + [[variant] for variant in variants]
         for kinds in candidates:
@@ -336,7 +516,7 @@ class Floorplan:
                     key = (master, flip, x % self.period)
                     if key in uncovered:
                         covered.add(key)
-                    x += self.ours[master].width // self.site
+                    x += self.width_of(master)
                 if len(kinds) == 1 and not covered:
                     continue
                 score = 2 * len(covered) - gap - (4 if len(kinds) == 1 else 0)
@@ -344,10 +524,17 @@ class Floorplan:
                     best = (score, kinds, gap, covered)
         return best[1:]
 
+    def row_ends(self):
+        ends = list(self.reserved)
+        for cell in self.cells():
+            for r in range(cell.row, cell.row + cell.height):
+                ends[r] = max(ends[r], cell.x + cell.width)
+        return ends
+
     def pack_extras(self, width):
         """Places the kit cells of the circuit around our cells in the room left at the row ends."""
         self.extras = self.extra_cells()
-        ends = [max((unit.x + sum(c.width for c in unit.cells) for unit in row), default=0) for row in self.rows]
+        ends = self.row_ends()
         for cell in sorted(self.extras, key=lambda c: -c.width):
             for r in sorted(range(len(self.rows)), key=lambda r: ends[r]):
                 if ends[r] + cell.width <= width:
@@ -361,10 +548,13 @@ class Floorplan:
         return True
 
     def spread(self, width, ends):
-        """Moves units apart by whole periods of the offsets, so that the room left is shared along the row."""
+        """Moves units apart by whole periods of the offsets, so that the room left is shared along the row.
+        The rows of double-height cells stay packed."""
+        paired = {r for row in self.rows for unit in row for cell in unit.cells if cell.height == 2
+                  for r in (cell.row, cell.row + 1)}
         for r, row in enumerate(self.rows):
             steps = (width - ends[r]) // self.period
-            if not row or steps == 0:
+            if not row or steps == 0 or r in paired:
                 continue
             for k, unit in enumerate(row):
                 shift = self.period * ((k * steps) // len(row))
@@ -372,61 +562,84 @@ class Floorplan:
                 for cell in unit.cells:
                     cell.x += shift
 
-    def extra_cells(self):
-        """The flip-flops, buffers and gates around our cells: their number follows from the units."""
+    def extra_masters(self):
+        """The flip-flops, buffers and gates around our cells as (master, kind, prefix): their number
+        follows from the units."""
         block = self.block
-        counts = {name: 0 for name in self.ours}
+        counts = {name: 0 for name in [*self.ours, *self.doubles]}
         for cell in self.cells():
             if cell.kind == "ours":
                 counts[cell.master] += 1
-        extras = [self.kit_cell(block["flip_flop"]["cell"], "flip_flop", "ff") for _ in range(block["flip_flops"])]
-        extras.append(self.kit_cell(block["clock_buffer"], "clock_buffer", "clkbuf"))
-        ripple_ends = sum(1 for row in self.rows if row)
+        extras = [(block["flip_flop"]["cell"], "flip_flop", "ff")] * block["flip_flops"]
+        extras.append((block["clock_buffer"], "clock_buffer", "clkbuf"))
+        ripple_ends = sum(1 for row in self.rows if any(c.kind == "neighbour" for unit in row for c in unit.cells))
         readers = 0
         for master, count in counts.items():
             family = block["family"][family_of(master)]
             if family.chain:
                 chains = math.ceil(count / family.chain["length"])
                 readers += chains
-                extras += [self.kit_cell(block["select_buffer"], "select", "sel")
-                           for _ in range(chains * len(family.shared))]
+                extras += [(block["select_buffer"], "select", "sel")] * (chains * len(family.shared))
             else:
                 readers += math.ceil(count / family.bus["drivers"])
-                extras += [self.kit_cell(block["enable_gate"], "enable", "en")
-                           for _ in range(min(count, family.bus["drivers"]))]
-        extras += [self.kit_cell(block["reader"], "reader", "rd") for _ in range(readers)]
-        extras += [self.kit_cell(block["combiner"], "combiner", "cmb")
-                   for _ in range(max(0, ripple_ends + readers - block["flip_flops"]))]
+                extras += [(block["enable_gate"], "enable", "en")] * min(count, family.bus["drivers"])
+        extras += [(block["reader"], "reader", "rd")] * readers
+        extras += [(block["combiner"], "combiner", "cmb")] * max(0, ripple_ends + readers - block["flip_flops"])
         return extras
+
+    def extra_cells(self):
+        return [self.kit_cell(*extra) for extra in self.extra_masters()]
+
+    def pad(self, width, area):
+        """Adds kit cells to the row ripples until the cells and their extras take AREA site-rows, so that
+        a block that the power grid makes larger keeps its utilisation."""
+        ends = self.row_ends()
+        self.padded = 0
+        while True:
+            taken = sum(cell.width * cell.height for cell in self.cells())
+            taken += sum(self.width_of(master) for master, _, _ in self.extra_masters())
+            master = self.next_neighbour(0)
+            r = min(range(len(self.rows)), key=lambda r: ends[r])
+            if taken + self.width_of(master) > area or ends[r] + self.width_of(master) > width:
+                return
+            cell = self.neighbour()
+            cell.x, cell.row, cell.orient = ends[r], r, ORIENTS[r % 2][cell.flip]
+            self.rows[r].append(Unit([cell], ends[r]))
+            ends[r] += cell.width
+            self.padded += 1
 
     def cells(self):
         return [cell for row in self.rows for unit in row for cell in unit.cells]
 
 
-def floorplan_size(plan, site, row_height, utilisation):
+def floorplan_size(plan, site, row_height, utilisation, least_side):
     """Rows and row length in sites of a block near square and at most at the target utilisation, the
-    closest to it of three row counts; the plan is left packed with them."""
-    if not plan.pack(2, 10 ** 6, site):
-        raise BlockError("the block does not fit in two rows of any length")
-    total = sum(cell.width for cell in plan.cells())
-    square = max(2, 2 * round(math.sqrt(total * site / utilisation / row_height) / 2))
+    closest to it of three row counts, and at least LEAST_SIDE nm on each side; the plan is left packed
+    with them."""
+    least = 6 if plan.doubles else 2
+    if not plan.pack(least, 10 ** 6, site):
+        raise BlockError(f"the block does not fit in {least} rows of any length")
+    least = max(least, 2 * math.ceil(least_side / row_height / 2))
+    least_width = math.ceil(least_side / site)
+    total = sum(cell.width * cell.height for cell in plan.cells())
+    square = 2 * round(math.sqrt(total * site / utilisation / row_height) / 2)
     best = None
-    for rows in (square - 2, square, square + 2):
-        if rows < 2:
-            continue
-        width = math.ceil(total / rows / utilisation)
+    for rows in sorted({max(least, count) for count in (square - 2, square, square + 2)}):
+        width = max(least_width, math.ceil(total / rows / utilisation))
         for _ in range(WIDTH_TRIES):
-            if plan.pack(rows, width, site):
-                used = sum(cell.width for cell in plan.cells()) / (rows * width)
+            area = math.floor(utilisation * rows * width)
+            if plan.pack(rows, width, site, area):
+                used = sum(cell.width * cell.height for cell in plan.cells()) / (rows * width)
                 if used <= utilisation:
-                    if best is None or used > best[0]:
-                        best = (used, rows, width)
+                    # the fewest added kit cells first, then the closest to the target
+                    if best is None or (-plan.padded, used) > best[0]:
+                        best = ((-plan.padded, used), rows, width)
                     break
             width += 1
     if best is None:
         raise BlockError(f"the block fits in no row count near {square} within {WIDTH_TRIES} row lengths "
                          f"at utilisation {utilisation}")
-    plan.pack(best[1], best[2], site)
+    plan.pack(best[1], best[2], site, math.floor(utilisation * best[1] * best[2]))
     return best[1:]
 
 
@@ -470,11 +683,12 @@ def connect(plan, kit, ours, block, side_pins):
         if previous not in q:
             pool.append(previous)
 
-    # side inputs of our cells from the neighbours in their unit
+    # side inputs of our cells from the neighbours in their unit, or in the unit before when it has none
     members = {master: [] for master in ours}
+    drivers = q
     for row in plan.rows:
         for unit in row:
-            drivers = [net(cell) for cell in unit.cells if cell.kind == "neighbour"]
+            drivers = [net(cell) for cell in unit.cells if cell.kind == "neighbour"] or drivers
             k = 0
             for cell in unit.cells:
                 if cell.kind != "ours":
@@ -564,7 +778,7 @@ def micrometres(nm):
     return f"{nm / 1000:.3f}"
 
 
-def write_run(run, lefs, block_path, netlist, utilisation, command):
+def write_run(run, lefs, block_path, netlist, utilisation, command, keep_out=True):
     pdk_root, flow_home = os.environ.get("PDK_ROOT"), os.environ.get("FLOW_HOME")
     if not pdk_root:
         raise BlockError("PDK_ROOT is not set, so the kit's LEF files cannot be found")
@@ -586,50 +800,79 @@ def write_run(run, lefs, block_path, netlist, utilisation, command):
         if master not in kit:
             raise BlockError(f"{block_path}: {master} is no cell of {kit_lef}")
 
-    ours, side_pins = {}, {}
+    cell_lefs, site_lefs, declared, cells = [], [], dict(sites), []
     for lef in lefs:
-        macros, _ = read_macros(lef)
+        macros, lef_sites = read_macros(lef)
+        declared.update(lef_sites)
+        if not macros and lef_sites:
+            site_lefs.append(lef)
+            continue
         if not macros:
             raise BlockError(f"{lef}: no MACRO")
-        for name, macro in macros.items():
-            if name in ours or name in kit:
-                raise BlockError(f"{lef}: macro {name} is defined twice")
-            if macro.site != SITE or macro.height != row_height or macro.width % site:
-                raise BlockError(f"{lef}: {name} is no row cell of {SITE} ({macro.width / 1000:.3f} x "
-                                 f"{macro.height / 1000:.3f} um on site {macro.site or 'none'}); the block "
-                                 f"places single-height cells only")
-            family = block["family"].get(family_of(name))
-            if family is None:
-                raise BlockError(f"{lef}: cell {name} has no [family.{family_of(name)}] in {block_path}")
-            side_pins[name] = check_cell(macro, family, block_path)
+        cell_lefs.append(lef)
+        cells += [(lef, macro) for macro in macros.values()]
+
+    ours, doubles, side_pins = {}, {}, {}
+    for lef, macro in cells:
+        name = macro.name
+        if name in ours or name in doubles or name in kit:
+            raise BlockError(f"{lef}: macro {name} is defined twice")
+        if macro.site == DOUBLE_SITE and macro.height == 2 * row_height and not macro.width % site:
+            if DOUBLE_SITE not in declared:
+                raise BlockError(f"{lef}: {name} is on site {DOUBLE_SITE}, which no LEF given declares; give "
+                                 f"the site LEF lef/{SITES_LEF} with the cell LEFs")
+            if declared[DOUBLE_SITE] != (site, 2 * row_height):
+                size = declared[DOUBLE_SITE]
+                raise BlockError(f"site {DOUBLE_SITE} is {size[0] / 1000:.3f} x {size[1] / 1000:.3f} um, not "
+                                 f"{site / 1000:.3f} x {2 * row_height / 1000:.3f} um")
+            doubles[name] = macro
+        elif macro.site == SITE and macro.height == row_height and not macro.width % site:
             ours[name] = macro
-    ours = dict(sorted(ours.items()))
+        else:
+            raise BlockError(f"{lef}: {name} is no row cell of {SITE} or {DOUBLE_SITE} ({macro.width / 1000:.3f} "
+                             f"x {macro.height / 1000:.3f} um on site {macro.site or 'none'}); the block places "
+                             f"cells of one row or of a row pair")
+        family = block["family"].get(family_of(name))
+        if family is None:
+            raise BlockError(f"{lef}: cell {name} has no [family.{family_of(name)}] in {block_path}")
+        side_pins[name] = check_cell(macro, family, block_path)
+    ours, doubles = dict(sorted(ours.items())), dict(sorted(doubles.items()))
+    every = {**ours, **doubles}
 
     period = math.lcm(site, metal2_pitch(flow_home)) // site
-    plan = Floorplan(ours, kit, block, period)
-    rows, width = floorplan_size(plan, site, row_height, block["utilisation"])
-    net = connect(plan, kit, ours, block, side_pins)
+    bands, least_side, ring = power_grid(flow_home)
+    plan = Floorplan(ours, kit, block, period, doubles, bands)
+    rows, width = floorplan_size(plan, site, row_height, block["utilisation"], least_side)
+    net = connect(plan, kit, every, block, side_pins)
 
     run.mkdir(parents=True, exist_ok=True)
     block_v = run / "block.v"
-    block_v.write_text(verilog(plan, kit, ours, block, net, command))
-    margin = period * site
-    core = (margin, row_height, margin + width * site, row_height * (rows + 1))
-    die = (0, 0, core[2] + margin, core[3] + row_height)
+    block_v.write_text(verilog(plan, kit, every, block, net, command))
+    # The margins hold the power ring and keep the core on the offset grid of the Metal2 tracks.
+    margin = period * site * math.ceil((ring + RING_CLEARANCE) / (period * site))
+    margin_y = row_height * math.ceil((ring + RING_CLEARANCE) / row_height)
+    core = (margin, margin_y, margin + width * site, margin_y + row_height * rows)
+    die = (0, 0, core[2] + margin, core[3] + margin_y)
     lines = [f"# place.tcl: written by {command}"]
     # place_inst takes the master's origin, which a flip moves to another corner of the outline
     for cell in plan.cells():
         x = core[0] + cell.x * site + (cell.width * site if cell.orient in ("MY", "R180") else 0)
-        y = core[1] + cell.row * row_height + (row_height if cell.orient in ("MX", "R180") else 0)
+        y = core[1] + cell.row * row_height + (cell.height * row_height if cell.orient in ("MX", "R180") else 0)
+        status = "PLACED" if cell.probe else "FIRM"
         lines.append(f"place_inst -name {cell.name} -origin {{{micrometres(x)} {micrometres(y)}}} "
-                     f"-orient {cell.orient} -status FIRM")
+                     f"-orient {cell.orient} -status {status}")
     (run / "place.tcl").write_text("\n".join(lines) + "\n")
     setup = [
         f"# setup.tcl: written by {command}",
         f"set tech_lef {{{tech_lef}}}",
         f"set kit_lef {{{kit_lef}}}",
-        f"set block_lefs {tcl_list(lefs)}",
-        f"set our_cells {tcl_list(ours)}",
+        f"set site_lefs {tcl_list(site_lefs)}",
+        f"set block_lefs {tcl_list(cell_lefs)}",
+        f"set our_cells {tcl_list(every)}",
+        f"set double_cells {tcl_list(doubles)}",
+        f"set probes {tcl_list(cell.name for cell in plan.cells() if cell.probe)}",
+        f"set double_rows_tcl {{{DOUBLE_ROWS}}}",
+        f"set keep_out {int(keep_out)}",
         f"set fill_cells {tcl_list(block['fill'])}",
         f"set netlist {{{netlist or block_v}}}",
         f"set top {block['top']}",
@@ -649,6 +892,8 @@ def main(argv):
     parser.add_argument("--netlist", help="route this netlist instead of the written block.v")
     parser.add_argument("--utilisation", type=float, help="utilisation that the row length is chosen for")
     parser.add_argument("--write-only", action="store_true", help="write the run folder and stop before OpenROAD")
+    parser.add_argument("--without-keep-out", action="store_true",
+                        help="leave the rows of double-height cells whole under the power stripes")
     args = parser.parse_args(argv[1:])
     command = "tests/routability.py"
 
@@ -663,7 +908,7 @@ def main(argv):
             run = pathlib.Path(tempfile.mkdtemp(prefix="run_", dir=SOURCE / "build" / "routability"))
         netlist = pathlib.Path(args.netlist).resolve() if args.netlist else None
         setup = write_run(run.resolve(), [lef.resolve() for lef in lefs], args.block, netlist, args.utilisation,
-                          command)
+                          command, not args.without_keep_out)
     except BlockError as error:
         print(f"routability: FAIL: {error}", file=sys.stderr)
         return 1

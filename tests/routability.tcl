@@ -1,7 +1,8 @@
-# Routes the block that tests/routability.py writes, on the ihp-sg13g2 platform's own tracks.
-# The block passes when every signal pin has access points, every signal pin of our cells two or more,
-# global routing ends without overflow and detailed routing without violations. Any error fails it
-# with one line that starts with "routability: FAIL:".
+# Routes the block that tests/routability.py writes, on the ihp-sg13g2 platform's own tracks and under
+# its own power grid. The block passes when every signal pin has access points, every signal pin of our
+# cells two or more, no Metal2 of a double-height cell comes near the grid's Metal2, global routing ends
+# without overflow and detailed routing without violations. Any error fails it with one line that starts
+# with "routability: FAIL:".
 
 set min_access_points 2
 set limit_utilisation 0.70
@@ -9,6 +10,9 @@ set thread_count 2
 set droute_end_iter 20
 set congestion_iterations 30
 set routing_layers {Metal2 Metal5}
+set double_site ixsel_DoubleSite
+
+source [file join [file dirname [info script]] double_metal2.tcl]
 
 proc say {message} {
   puts "routability: $message"
@@ -72,6 +76,16 @@ proc kind {inst} {
   return kit
 }
 
+proc rows_of {site} {
+  set rows {}
+  foreach row [[ord::get_db_block] getRows] {
+    if {[[$row getSite] getName] eq $site} {
+      lappend rows $row
+    }
+  }
+  return $rows
+}
+
 proc gcd {a b} {
   while {$b != 0} {
     lassign [list $b [expr {$a % $b}]] a b
@@ -80,7 +94,7 @@ proc gcd {a b} {
 }
 
 proc read_design {} {
-  foreach lef [list $::tech_lef $::kit_lef {*}$::block_lefs] {
+  foreach lef [list $::tech_lef $::kit_lef {*}$::site_lefs {*}$::block_lefs] {
     if {![file readable $lef]} {
       fail "$lef: no such LEF"
     }
@@ -98,19 +112,76 @@ proc read_design {} {
   }
 }
 
-# floorplan, the platform's tracks and the placement of every instance
+# floorplan, the platform's tracks and power grid, and the placement of every instance
 proc place_block {} {
-  step "initialize_floorplan" [list initialize_floorplan -die_area $::die_area -core_area $::core_area \
-    -site CoreSite]
+  set floorplan [list initialize_floorplan -die_area $::die_area -core_area $::core_area -site CoreSite]
+  if {[llength $::double_cells] > 0} {
+    lappend floorplan -additional_sites $::double_site
+  }
+  step "initialize_floorplan" $floorplan
   step "make_tracks.tcl" [list source $::platform/make_tracks.tcl]
+  step "pdn.tcl" [list source $::platform/pdn.tcl]
+  step "pdngen" {pdngen}
+  if {[llength $::double_cells] > 0} {
+    keep_out
+  }
   step "placement $::placement" [list source $::placement]
   foreach inst [[ord::get_db_block] getInsts] {
     if {![$inst isPlaced]} {
       fail "instance [$inst getName] ([[$inst getMaster] getName]) is not placed by $::placement"
     }
   }
+  if {[llength $::probes] > 0} {
+    legalise_probes
+  }
   step "place_pins" {place_pins -hor_layers Metal3 -ver_layers Metal2}
   step "check_placement" {check_placement}
+}
+
+# The library's floorplan step, as a user calls it after pdngen.
+proc keep_out {} {
+  set before [llength [rows_of $::double_site]]
+  if {!$::keep_out} {
+    say "keep-out: not run, $before rows of $::double_site left whole"
+    return
+  }
+  if {![file readable $::double_rows_tcl]} {
+    fail "$::double_rows_tcl: no such file"
+  }
+  step "source $::double_rows_tcl" [list source $::double_rows_tcl]
+  step "ixsel_double_rows" {set ::cut_count [ixsel_double_rows]}
+  set after [llength [rows_of $::double_site]]
+  say "keep-out: ixsel_double_rows cut $::cut_count of the $before rows of $::double_site into $after rows"
+  if {$::cut_count == 0} {
+    fail "keep-out: no via stack of a VDD stripe lies over the rows of $::double_site, so the block is too narrow"
+  }
+}
+
+# The probes stand where a global placer may put a double-height cell, under the stripes, and the
+# legaliser moves them to the rows left to them. Every other instance is FIRM.
+proc legalise_probes {} {
+  step "detailed_placement" {detailed_placement}
+  foreach name $::probes {
+    set inst [[ord::get_db_block] findInst $name]
+    if {$inst eq "NULL"} {
+      fail "no probe $name in the block"
+    }
+    say "probe $name ([[$inst getMaster] getName] [$inst getOrient]) at [microns [list [[$inst getBBox] xMin] \
+      [[$inst getBBox] yMin]]] um after detailed_placement"
+  }
+}
+
+# Metal2 of the double-height cells against the power grid's
+proc check_double_metal2 {} {
+  if {[catch {double_metal2_conflicts $::double_site} result]} {
+    fail "double-height Metal2: $result"
+  }
+  lassign $result instances checked lines
+  if {[llength $lines] > 0} {
+    set count [expr {[llength $lines] == 1 ? "1 conflict" : "[llength $lines] conflicts"}]
+    fail "double-height Metal2: $count with the supply nets' special wiring: [join [lrange $lines 0 2] {; }]"
+  }
+  say "double-height Metal2: $checked shapes of $instances instances clear of the supply nets' special wiring"
 }
 
 # offsets against the Metal2 tracks and flips of our cells
@@ -126,7 +197,7 @@ proc check_offsets {} {
   }
   set origin [lindex $track_x 0]
   set pitch [expr {[lindex $track_x 1] - $origin}]
-  set site_width [[[lindex [$block getRows] 0] getSite] getWidth]
+  set site_width [[[lindex [rows_of CoreSite] 0] getSite] getWidth]
   set offset_count [expr {$pitch / [gcd $site_width $pitch]}]
 
   set offsets {}
@@ -149,9 +220,13 @@ proc check_offsets {} {
 
 # abutment of our cells with kit cells and with each other
 proc check_abutment {} {
+  # a double-height cell stands in both its rows
   set rows {}
+  set row_height [[[lindex [rows_of CoreSite] 0] getSite] getHeight]
   foreach inst [[ord::get_db_block] getInsts] {
-    dict lappend rows [[$inst getBBox] yMin] [list [[$inst getBBox] xMin] $inst]
+    for {set y [[$inst getBBox] yMin]} {$y < [[$inst getBBox] yMax]} {incr y $row_height} {
+      dict lappend rows $y [list [[$inst getBBox] xMin] $inst]
+    }
   }
   set abutments {}
   dict for {y row} $rows {
@@ -358,6 +433,9 @@ step "setup $::env(ROUTABILITY_SETUP)" [list source $::env(ROUTABILITY_SETUP)]
 if {[catch {
   read_design
   place_block
+  if {[llength $::double_cells] > 0} {
+    check_double_metal2
+  }
   check_offsets
   check_abutment
   check_utilisation

@@ -58,11 +58,16 @@ class Cases(RoutabilityRun):
         lef = self.edited_lef("ADDER_X1.lef", ("MACRO MUX2I_X1", "MACRO ADDER_X1"), ("END MUX2I_X1", "END ADDER_X1"))
         self.assert_fails(self.route("adder", lef), "cell ADDER_X1 has no [family.ADDER]")
 
-    def test_double_height_cell(self):
+    def test_double_height_cell_without_site_lef(self):
         lef = self.edited_lef("MUX2I_X1.lef", ("SIZE 3.84 BY 3.78", "SIZE 3.84 BY 7.56"),
                               ("SITE CoreSite", "SITE ixsel_DoubleSite"))
-        self.assert_fails(self.route("double", lef), "MUX2I_X1 is no row cell of CoreSite",
-                          "single-height cells only")
+        self.assert_fails(self.route("double", lef), "MUX2I_X1 is on site ixsel_DoubleSite, which no LEF given "
+                          "declares; give the site LEF lef/ixsel_sites.lef with the cell LEFs")
+
+    def test_triple_height_cell(self):
+        lef = self.edited_lef("MUX2I_X1.lef", ("SIZE 3.84 BY 3.78", "SIZE 3.84 BY 11.34"))
+        self.assert_fails(self.route("triple", lef), "MUX2I_X1 is no row cell of CoreSite or ixsel_DoubleSite",
+                          "3.840 x 11.340 um on site CoreSite")
 
     def test_lef_missing_in_openroad(self):
         lef = self.folder / "MUX2I_X1.lef"
