@@ -4,14 +4,14 @@
 
 proc ixsel_double_rows {args} {
   set options [dict create -site ixsel_DoubleSite -layer Metal2 -nets {}]
+  if {[llength $args] % 2 != 0} {
+    error "ixsel_double_rows: option [lindex $args end] has no value"
+  }
   foreach {key value} $args {
     if {![dict exists $options $key]} {
       error "ixsel_double_rows: unknown option $key (known: [join [dict keys $options] {, }])"
     }
     dict set options $key $value
-  }
-  if {[llength $args] % 2 != 0} {
-    error "ixsel_double_rows: option [lindex $args end] has no value"
   }
   set block [ord::get_db_block]
   if {$block eq "NULL"} {
@@ -30,6 +30,9 @@ proc ixsel_double_rows {args} {
       if {[$net isSpecial] && [$net getSigType] eq "POWER"} {
         lappend nets $net
       }
+    }
+    if {[llength $nets] == 0} {
+      error "ixsel_double_rows: the block has no special net of type POWER; call it after pdngen"
     }
   } else {
     foreach name [dict get $options -nets] {

@@ -153,7 +153,7 @@ proc keep_out {} {
   set after [llength [rows_of $::double_site]]
   say "keep-out: ixsel_double_rows cut $::cut_count of the $before rows of $::double_site into $after rows"
   if {$::cut_count == 0} {
-    fail "keep-out: no via stack of a VDD stripe lies over the rows of $::double_site, so the block is too narrow"
+    fail "keep-out: ixsel_double_rows cut no row of $::double_site, because no VDD stripe runs over them"
   }
 }
 
