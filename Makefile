@@ -129,7 +129,7 @@ block: liberty
 
 block-flow: $(BLOCK_DONE)
 
-BLOCK_SOURCES := $(addprefix block/,ser16x4_lane.v ser16x4_lane.sdc config.mk dont_touch.tcl)
+BLOCK_SOURCES := $(addprefix block/,ser16x4_lane.v ser16x4_lane.sdc config.mk dont_touch.tcl post_pdn.tcl) lef/ixsel_double_rows.tcl
 
 $(BLOCK_DONE): $(BLOCK_SOURCES) $(LIBERTY) $(CELL_DONE)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: export it as the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }

@@ -17,6 +17,11 @@ export ADDITIONAL_LEFS = $(IXSEL_BUILD)/lef/ixsel_sites.lef $(foreach cell,$(IXS
 export ADDITIONAL_LIBS = $(IXSEL_BUILD)/lib/ixsel_tt.lib
 export ADDITIONAL_GDS = $(foreach cell,$(IXSEL_CELLS),$(IXSEL_BUILD)/gds/$(cell).gds)
 
+# rows for the double-height TBUF_X8, cut after the power grid wherever a stripe's via stack puts
+# Metal2 on a VDD rail
+export ADDITIONAL_SITES = ixsel_DoubleSite
+export POST_PDN_TCL = $(BLOCK_DIR)post_pdn.tcl
+
 # fill without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

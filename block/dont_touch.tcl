@@ -6,5 +6,5 @@ global_connect
 
 # Keep our cells and the lane clock's trim node as written, because the node has several drivers
 # that the resizer must neither buffer nor resize.
-set_dont_touch [get_cells {u_trim0 u_trim1 u_lane_clk_inv u_lane_ck_buf u_stage1_low u_stage1_high u_stage2 u_out}]
+set_dont_touch [get_cells {u_trim0 u_trim1 u_lane_clk_inv u_lane_ck_buf u_stage1_low u_stage1_high u_stage2 u_out u_drive}]
 set_dont_touch [get_nets {lane_ck trim_dir trim_en0 trim_en1}]

@@ -2,7 +2,7 @@
 //
 // The lane sends bits 0 to 3 of each word, one UI each, in that order. The selects step in Gray
 // order (S1, S0) = 00, 01, 11, 10, so word bits 2 and 3 go to the tree's D3 and D2 pins. The data
-// flip-flops give Q_N, because the output driver TINV_X1 inverts.
+// flip-flops give Q_N, because the pre-driver TINV_X1 inverts. TBUF_X8 drives the lane's output.
 module ser16x4_lane (word_clk, lane_clk, reset_n, d0, d1, d2, d3, lane_en, trim_dir, trim_en0, trim_en1, y);
   input word_clk, lane_clk, reset_n;
   input d0, d1, d2, d3;
@@ -13,7 +13,7 @@ module ser16x4_lane (word_clk, lane_clk, reset_n, d0, d1, d2, d3, lane_en, trim_
   wire d0_n, d1_n, d2_r, d3_r, d2_n, d3_n;
   wire lane_ck, lane_ck_buf, lane_ck_n;
   wire reset_w, reset_a, reset_r, reset_f;
-  wire s0, s0_n, s1, s1_n, m0, m1, tree;
+  wire s0, s0_n, s1, s1_n, m0, m1, tree, tree_n;
 
   sg13g2_tiehi u_high (.L_HI(high));
 
@@ -44,9 +44,10 @@ module ser16x4_lane (word_clk, lane_clk, reset_n, d0, d1, d2, d3, lane_en, trim_
   sg13g2_dfrbp_1 u_s0 (.D(s0_n), .CLK(lane_ck_buf), .RESET_B(reset_r), .Q(s0), .Q_N(s0_n));
   sg13g2_dfrbp_1 u_s1 (.D(s1_n), .CLK(lane_ck_n), .RESET_B(reset_f), .Q(s1), .Q_N(s1_n));
 
-  // 4:1 tree: stage one on S0, stage two on S1, and the output driver
+  // 4:1 tree: stage one on S0, stage two on S1, the pre-driver and the output driver
   MUX2I_X1 u_stage1_low (.D0(d0_n), .D1(d1_n), .S(s0), .Y(m0));
   MUX2I_X1 u_stage1_high (.D0(d3_n), .D1(d2_n), .S(s0), .Y(m1));
   MUX2I_X1 u_stage2 (.D0(m0), .D1(m1), .S(s1), .Y(tree));
-  TINV_X1 u_out (.A(tree), .EN(lane_en), .Y(y));
+  TINV_X1 u_out (.A(tree), .EN(high), .Y(tree_n));
+  TBUF_X8 u_drive (.A(tree_n), .EN(lane_en), .Y(y));
 endmodule

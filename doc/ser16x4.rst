@@ -6,9 +6,9 @@ step of the CMOS section in "40–43-Gb/s OC-768 16:1 MUX/CMU Chipset With SFI-5
 (section III). Each lane takes the four inputs D0 to D3 of one word and sends them in that order, one
 unit interval (UI, 0.8 ns at 1.25 Gb/s) each, through its selector and a TBUF whose enable turns the
 lane off. The four lanes use different selectors (MUX4_X2, MUX4_X4, PSEL4_X2 on four phases, and a
-tree of MUX2I), so that the block places every row cell of the library. Until the release 2 cells
-exist, the block is one lane, block/ser16x4_lane.v, with a tree of three MUX2I_X1, TINV_X1 legs in
-its clock trim and a TINV_X1 as its output driver.
+tree of MUX2I), so that the block places every row cell of the library. Until the MUX4 and PSEL4
+cells exist, the block is one lane, block/ser16x4_lane.v, with a tree of three MUX2I_X1, TINV_X1 legs
+in its clock trim, a TINV_X1 pre-driver and TBUF_X8 as its output driver.
 
 The rules below come from the reviews in "Design review findings", sections "Second review" and
 "Review of the changed plan".
@@ -17,8 +17,11 @@ Lane
 ----
 
 A lane holds its data flip-flops, its count, its selector, the output driver and a duty-cycle trim
-on its clock. The flip-flops are the kit's sg13g2_dfrbp_1. The release 1 lane drives its output
-with TINV_X1, which inverts, so its data flip-flops feed the tree from Q_N.
+on its clock. The flip-flops are the kit's sg13g2_dfrbp_1. The lane's pre-driver is a TINV_X1 that
+is always enabled and inverts, so its data flip-flops feed the tree from Q_N, and TBUF_X8 drives the
+output under the lane's enable. TBUF_X8 is a double-height cell, so the flow adds the site
+ixsel_DoubleSite and cuts its rows under the power stripes with lef/ixsel_double_rows.tcl
+(block/post_pdn.tcl), as the README's section "Double-height cells and the power grid" describes.
 
 .. list-table::
    :header-rows: 1

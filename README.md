@@ -72,7 +72,8 @@ of every cell at each corner.
 
 block/ holds one lane of the serialiser ser16x4 in structural Verilog: retiming flip-flops on both
 word-clock edges, a lane clock with TINV_X1 trim legs, two select flip-flops that count in Gray order
-on opposite lane-clock edges, a tree of three MUX2I_X1 and a TINV_X1 output driver.
+on opposite lane-clock edges, a tree of three MUX2I_X1, a TINV_X1 pre-driver and a TBUF_X8 output
+driver.
 doc/ser16x4.rst describes it. `make block` takes it through OpenROAD-flow-scripts on the ihp-sg13g2
 platform with the built LEF, Liberty and GDS, and signoff's routed check runs DRC and LVS on the
 result. `make lane-sim` simulates the routed netlist with delays from OpenSTA against a PRBS7 word
@@ -136,6 +137,33 @@ the halves. On the code of commit b2a8c6b, `build/ixsel build --spec cells/TBUF_
 wall time on one thread: the lower half routed at the first placement and the upper half at the 67th,
 at 12 sites. signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass for it.
 
+### Double-height cells and the power grid
+
+A user reads lef/ixsel_sites.lef after the kit's LEF and before our cell LEFs, and the floorplan adds
+the site with `initialize_floorplan ... -site CoreSite -additional_sites ixsel_DoubleSite`. A
+double-height cell stands on two rows whose shared rail is VDD.
+
+The platform's pdn.tcl joins every Metal1 rail to each TopMetal1 stripe with a via stack that leaves a
+Metal2 pad on the rail, so TBUF_X8, whose PG and NG cross the middle VDD rail on Metal2, would short
+to VDD under a VDD stripe. The procedure `ixsel_double_rows` in lef/ixsel_double_rows.tcl keeps it
+away: it reads the Metal2 in the special wiring of the power nets and cuts every ixsel_DoubleSite row
+where such a shape, widened by the Metal2 spacing, lies over it. The CoreSite rows stay whole, so
+single-height cells still use the rows under the stripes. It is called after pdngen and before
+global placement:
+
+```tcl
+source $::env(FLOW_HOME)/platforms/ihp-sg13g2/pdn.tcl
+pdngen
+source path/to/ixsel/lef/ixsel_double_rows.tcl
+ixsel_double_rows
+```
+
+By default it takes every special net of type POWER, and `-nets {VDD VSS}` also keeps the cells away
+from the pads on the outer rails. In OpenROAD-flow-scripts the design's config.mk names the site LEF
+first among ADDITIONAL_LEFS, sets `ADDITIONAL_SITES = ixsel_DoubleSite`, and names in POST_PDN_TCL a
+script that sources the file and calls the procedure, as block/config.mk and block/post_pdn.tcl do for
+the release block.
+
 ## Independent placement check
 
 check/placement.py reads each cell's committed CDL and the kit's rule values, places the transistors
@@ -175,8 +203,9 @@ build in the copy.
 ## Routability
 
 Our single-height cells hold no Metal2, and the Metal1 of each signal pin is one piece that holds a
-0.21 × 0.32 µm rectangle free of other nets, as doc/template.rst explains.
-`python3 scripts/cell_rules.py LEF...` checks the first two rules on a LEF. `make routability` places
+0.21 × 0.32 µm rectangle free of other nets, as doc/template.rst explains. A double-height cell may
+hold Metal2 where its nets cross the middle rail. `python3 scripts/cell_rules.py LEF...` checks the
+first two rules on a LEF. `make routability` places
 every built row cell in a dense block beside kit cells, in all four orientations and at all seven
 offsets of the site against the Metal2 tracks, at 78% utilisation, and routes the block with OpenROAD
 on the ihp-sg13g2 platform's own tracks. It fails when a pin has no access point, a pin of ours has
@@ -184,11 +213,20 @@ fewer than two, or global or detailed routing leaves overflow or violations. Eac
 and openroad.log in a folder of its own under build/routability/. It needs `openroad` on the PATH and
 the flow scripts under the folder that FLOW_HOME names. The unit tests run both on the built cells.
 
-The widths in reports/cells.md are those of `make` on a fresh clone of commit 291ca3b: MUX2I_X1 is
-8 sites (sg13g2_mux2_1 has 10) and TINV_X1 is 5 sites (sg13g2_einvn_2 has 9). On the same clone,
-`taskset -c 0,1 make routability` passed in 36 s of wall time, with 180 instances at 0.778
-utilisation, two access points or more on every pin of ours and no violation after the fourth
-iteration of detailed routing.
+The block runs the platform's pdn.tcl after the floorplan. When double-height cells are given, the
+floorplan adds ixsel_DoubleSite, the test calls `ixsel_double_rows` after pdngen as a user would, and
+places the double-height cells on row pairs that share VDD in all four orientations and at all seven
+offsets, with one of them placed under each of the first two TopMetal1 stripes for the detailed
+placer to legalise. Before routing it fails when a Metal2 shape of a double-height instance comes
+within the Metal2 space of the supply nets' Metal2. With `--without-keep-out` the rows stay whole and
+the cell under the VDD stripe fails that check, which tests/test_routability_double.py holds. The grid
+needs a core of at least 53.6 µm on each side, so a small block gets more kit cells at the same
+utilisation.
+
+On the tree of commit e99a821 with the cells built there, `taskset -c 0,1 make routability` passed in
+87 s of wall time, with 359 instances (141 of ours) at 0.780 utilisation, two access points or more
+on every pin of ours, the Metal2 of 31 TBUF_X8 clear of the supply nets' Metal2, and no violation
+after the third iteration of detailed routing.
 
 ## Repository
 
