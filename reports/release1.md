@@ -16,7 +16,7 @@ Width and area come from the SIZE of each LEF macro. A site is the kit's CoreSit
 | TINV_X1 | 5 | 9.07 | sg13g2_ebufn_2 | 10 | 18.14 |
 | TINV_X1 | 5 | 9.07 | sg13g2_einvn_2 | 9 | 16.33 |
 
-Our sizes are from `build/lef/MUX2I_X1.lef` and `build/lef/TINV_X1.lef` of commit `275eacd542f1e782abfce1ef3cc5078c3a446ebd`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`.
+Our sizes are from `build/lef/MUX2I_X1.lef` and `build/lef/TINV_X1.lef` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`.
 
 ## Skew
 
@@ -26,12 +26,12 @@ netlist that the bench ran on.
 
 | cell | arc | corner | skew (ps) | netlist |
 | --- | --- | --- | ---: | --- |
-| MUX2I_X1 | S to Y | tt | +16.2954 | layout |
-| MUX2I_X1 | S to Y | ss | +23.1192 | layout |
-| TINV_X1 | EN to Y | tt | +0.6979 | layout |
-| TINV_X1 | EN to Y | ss | +1.0673 | layout |
+| MUX2I_X1 | S to Y | tt | +16.2953 | layout |
+| MUX2I_X1 | S to Y | ss | +23.1294 | layout |
+| TINV_X1 | EN to Y | tt | +0.699 | layout |
+| TINV_X1 | EN to Y | ss | +1.0792 | layout |
 
-The skew figures are from `build/signoff/ixsel.sim.skew/spec/values.csv` of commit `275eacd542f1e782abfce1ef3cc5078c3a446ebd`, with the rows of `signoff/ixsel.limits.toml`.
+The skew figures are from `build/signoff/ixsel.sim.skew/spec/values.csv` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, with the rows of `signoff/ixsel.limits.toml`.
 
 Delays and energies below are read from the Liberty tables at an input slew of 0.3294 ns
 and a load of 0.0648 pF, with bilinear interpolation between the grid points where a
@@ -57,7 +57,7 @@ data arc, and the leakage is the cell_leakage_power.
 | TINV_X1 | 122.6 | 6.60 (Y rising) | sg13g2_ebufn_2 | 236.4 | 9.82 (Z rising) |
 | TINV_X1 | 122.6 | 6.60 (Y rising) | sg13g2_einvn_2 | 240.4 | 3.34 (Z falling) |
 
-Our figures are from `build/lib/ixsel_tt.lib` of commit `275eacd542f1e782abfce1ef3cc5078c3a446ebd`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, revision 0.1.4.
+Our figures are from `build/lib/ixsel_tt.lib` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, revision 0.1.4.
 
 ## Delay, leakage and energy at ss
 
@@ -76,4 +76,4 @@ Our figures are from `build/lib/ixsel_tt.lib` of commit `275eacd542f1e782abfce1e
 | TINV_X1 | 672.5 | 5.18 (Y rising) | sg13g2_ebufn_2 | 932.0 | 6.75 (Z falling) |
 | TINV_X1 | 672.5 | 5.18 (Y rising) | sg13g2_einvn_2 | 697.5 | 2.65 (Z falling) |
 
-Our figures are from `build/lib/ixsel_ss.lib` of commit `275eacd542f1e782abfce1ef3cc5078c3a446ebd`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, revision 0.1.4.
+Our figures are from `build/lib/ixsel_ss.lib` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, revision 0.1.4.

@@ -44,5 +44,5 @@ Each row lists its transistors from left to right. An unflipped transistor has i
 | TBUF_X8 | upper nmos | MN_ENB (flipped), MN_RENB, MN_RA, MN_NEN_2, MN_NA_2, MN_NA_1 (flipped), MN_NEN_1 (flipped) |
 | TBUF_X8 | upper pmos | MP_RA_1, MP_RENB_1, MP_RENB_2 (flipped), MP_RA_2 (flipped), MP_NEN, MP_NA, MP_ENB |
 
-The widths and placements are from one run of the check at commit `864a676032094c32205e1bc8354c5c984ac9d00e`, which read the
+The widths and placements are from one run of the check at commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, which read the
 generator's reports and LEF views of that build.
