@@ -1,19 +1,19 @@
 #!/usr/bin/env python3
-"""Routes the stand-in double-height TBUF_X8 with the release 1 cells of lef/ under the platform's power
-grid, with and without the keep-out step lef/ixsel_double_rows.tcl."""
+"""Routes the committed TBUF_X8 with the other cells of lef/ under the platform's power grid, with and
+without the keep-out step lef/ixsel_double_rows.tcl."""
 
 import re
 import unittest
 
-from test_routability import CASES, SOURCE, RoutabilityRun
+from test_routability import SOURCE, RoutabilityRun
 
-STANDIN = CASES / "DOUBLE_standin.lef"
 RELEASE = SOURCE / "lef"
+TBUF = RELEASE / "TBUF_X8.lef"
 
 
 class DoubleHeight(RoutabilityRun):
     def test_keep_out_routes(self):
-        result = self.route("kept", RELEASE, STANDIN)
+        result = self.route("kept", RELEASE)
         output = result.stdout + result.stderr
         self.assertEqual(result.returncode, 0, output)
         self.assertEqual(result.stdout.splitlines()[-1], "routability: PASS", output)
@@ -34,21 +34,21 @@ class DoubleHeight(RoutabilityRun):
         self.assertEqual(len(moved), 1, f"{probes} from {placed}")
 
     def test_without_keep_out_fails(self):
-        result = self.route("whole", RELEASE, STANDIN, "--without-keep-out")
+        result = self.route("whole", RELEASE, "--without-keep-out")
         line = self.assert_fails(result, "double-height Metal2:", "with the supply nets' special wiring",
                                  "(TBUF_X8 R0 at ", "OBS Metal2", "overlaps VDD Metal2")
         self.assertRegex(line, r"tbuf_x8_\d+ \(TBUF_X8 R0 at \d+\.\d{3} \d+\.\d{3} um\)")
         self.assertIn("routability: keep-out: not run", result.stdout)
 
     def test_without_site_lef(self):
-        result = self.route("nosite", RELEASE / "TINV_X1.lef", STANDIN)
-        self.assert_fails(result, f"{STANDIN}: TBUF_X8 is on site ixsel_DoubleSite, which no LEF given declares")
+        result = self.route("nosite", RELEASE / "TINV_X1.lef", TBUF)
+        self.assert_fails(result, f"{TBUF}: TBUF_X8 is on site ixsel_DoubleSite, which no LEF given declares")
         self.assertFalse((self.folder / "nosite").exists(), "a refused run wrote its folder")
 
     def test_site_lef_of_one_row(self):
         sites = self.folder / "ixsel_sites.lef"
         sites.write_text((RELEASE / "ixsel_sites.lef").read_text().replace("SIZE 0.48 BY 7.56", "SIZE 0.48 BY 3.78"))
-        result = self.route("short", sites, RELEASE / "TINV_X1.lef", STANDIN)
+        result = self.route("short", sites, RELEASE / "TINV_X1.lef", TBUF)
         self.assert_fails(result, "site ixsel_DoubleSite is 0.480 x 3.780 um, not 0.480 x 7.560 um")
 
 
