@@ -33,18 +33,24 @@ Halves
 ------
 
 The generator splits the netlist by placement units (src/double_height.cpp). A unit with a device whose
-drain or source is on an output port stands in the lower half, and every other unit in the upper half.
+drain or source is on an output port stands in the lower half, and so does every unit that shares a port
+with the lower half, until none is left to move. Every other unit stands in the upper half.
 Each half is placed and routed as a single-height cell of its own, and the narrower half is centred in
 the width of the wider one. A net that both halves use is a port of each half for that step, so each
 half gives it a Metal1 pin, and the two pins are then joined across the middle rail on Metal2. A port of
-the cell may not lie in both halves, because a pin must be one piece of Metal1, and the generator stops
-with an error when it would.
+the cell never lies in both halves, because a pin must be one piece of Metal1.
 
 In TBUF_X8 the output pair (MP_OUT and MN_OUT, eight fingers each) stands in the lower half and the NAND,
 the NOR and the EN inverter in the upper half, so the gate nets PG and NG of the output pair cross the
 middle rail. Each crossing is a Via1 in the pin of each half and a Metal2 path up, across and up again;
 the level of the part across is chosen so that no two nets conflict. Metal2 of an inner net is under
 OBS in the LEF, and a pin's Metal2 would be in its PORT.
+
+In MUX4 stage two drives Y, and the S1 inverter shares S1 with it, so both stand in the lower half and
+the two stage-one cores with the S0 inverter in the upper half; the inner nodes M0 and M1 cross the
+middle rail. MUX4_X2 is not in the library yet. Its lower half is a MUX2I core of two legs with an
+inverter, the same shape as the MUX2I_X2 drive case, and like it finds no placement that routes
+(tests/cases/double/MUX4_X2.toml, listed as miss:mux4_x2).
 
 Gate nets do not cross on GatPoly. A poly crossing would need a break in the VDD tie under the rail
 and a column without diffusion in the P row of the other half, and the halves are placed apart from each

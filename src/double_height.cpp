@@ -33,16 +33,43 @@ Netlist half_of(const Netlist& netlist, const std::vector<int>& devices) {
 }  // namespace
 
 Halves split_halves(const Netlist& netlist) {
-    std::vector<int> lower, upper;
-    for (const Unit& unit : placement_units(netlist)) {
-        bool drives = false;
-        for (const auto& member : unit.members)
+    // units that drive an output, then every unit that shares a port with them, go to the lower half
+    std::vector<Unit> units = placement_units(netlist);
+    std::vector<bool> below(units.size(), false);
+    std::set<std::string> lower_ports;
+    auto take = [&](size_t u) {
+        below[u] = true;
+        for (const auto& member : units[u].members) {
+            const Device& device = netlist.devices[member.device];
+            for (const auto* net : {&device.gate, &device.drain, &device.source})
+                if (netlist.is_port(*net) && !Netlist::is_supply(*net)) lower_ports.insert(*net);
+        }
+    };
+    for (size_t u = 0; u < units.size(); ++u)
+        for (const auto& member : units[u].members)
             for (const auto& output : netlist.outputs) {
                 const Device& device = netlist.devices[member.device];
-                drives = drives || device.drain == output || device.source == output;
+                if (device.drain == output || device.source == output) below[u] = true;
             }
-        for (const auto& member : unit.members) (drives ? lower : upper).push_back(member.device);
+    for (size_t u = 0; u < units.size(); ++u)
+        if (below[u]) take(u);
+    for (bool moved = true; moved;) {
+        moved = false;
+        for (size_t u = 0; u < units.size(); ++u) {
+            if (below[u]) continue;
+            for (const auto& member : units[u].members) {
+                const Device& device = netlist.devices[member.device];
+                for (const auto* net : {&device.gate, &device.drain, &device.source})
+                    if (!below[u] && lower_ports.count(*net)) {
+                        take(u);
+                        moved = true;
+                    }
+            }
+        }
     }
+    std::vector<int> lower, upper;
+    for (size_t u = 0; u < units.size(); ++u)
+        for (const auto& member : units[u].members) (below[u] ? lower : upper).push_back(member.device);
     std::sort(lower.begin(), lower.end());
     std::sort(upper.begin(), upper.end());
     if (lower.empty() || upper.empty())

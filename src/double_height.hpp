@@ -1,6 +1,6 @@
 // Double-height cells: two single-height halves, the upper one mirrored about the shared VDD rail. The units
-// that drive an output stand in the lower half and the others in the upper half, and each net of both
-// halves crosses the middle rail on Metal2 between a pin of each half.
+// that drive an output, and those that share a port with them, stand in the lower half and the others in
+// the upper half, and each net of both halves crosses the middle rail on Metal2 between a pin of each half.
 #pragma once
 
 #include <map>

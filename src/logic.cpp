@@ -15,6 +15,9 @@ Level level(bool value) { return value ? Level::High : Level::Low; }
 Level mux2i(const InputState& in) { return level(!(in.at("S") ? in.at("D1") : in.at("D0"))); }
 Level tinv(const InputState& in) { return in.at("EN") ? level(!in.at("A")) : Level::Z; }
 Level tbuf(const InputState& in) { return in.at("EN") ? level(in.at("A")) : Level::Z; }
+Level mux4(const InputState& in) {
+    return level(in.at("S1") ? (in.at("S0") ? in.at("D3") : in.at("D2")) : (in.at("S0") ? in.at("D1") : in.at("D0")));
+}
 
 bool driven(Level value) { return value != Level::Z; }
 
@@ -54,6 +57,9 @@ CellLogic family_logic(const std::string& family, const std::vector<std::string>
         logic.function = "!A";
         logic.three_state = "!EN";
         logic.evaluate = tinv;
+    } else if (family == "MUX4") {
+        logic.function = "(!S1&!S0&D0)|(!S1&S0&D1)|(S1&!S0&D2)|(S1&S0&D3)";
+        logic.evaluate = mux4;
     } else if (family == "TBUF") {
         logic.function = "A";
         logic.three_state = "!EN";

@@ -29,24 +29,49 @@ void add(Netlist& netlist, const std::string& name, MosType type, const std::str
     netlist.devices.push_back({name, type, drain, gate, source, width, sizes.length, fingers});
 }
 
-// S makes SB; the D0 branch conducts while S is low, the D1 branch while S is high. At Xn each branch is n
-// legs, copies of the X1 stack with their own inner nodes.
+// A MUX2I core: the D0 branch conducts while S is low, the D1 branch while S is high, each as LEGS copies of
+// the X1 stack with their own inner nodes. PREFIX names the core's devices and inner nodes.
+void add_mux2i_core(Netlist& n, const std::string& prefix, const std::string& d0, const std::string& d1,
+                    const std::string& select, const std::string& select_b, const std::string& y, int legs,
+                    const UnitSizes& s) {
+    for (int leg = 1; leg <= legs; ++leg) {
+        std::string k = legs == 1 ? "" : "_" + std::to_string(leg);
+        std::string n0 = prefix.empty() ? "n0" : prefix + "_n0", n1 = prefix.empty() ? "n1" : prefix + "_n1";
+        std::string p0 = prefix.empty() ? "p0" : prefix + "_p0", p1 = prefix.empty() ? "p1" : prefix + "_p1";
+        std::string name = prefix.empty() ? "" : "_" + prefix;
+        add(n, "MN" + name + "_D0" + k, MosType::N, n0 + k, d0, "VSS", s, 1);
+        add(n, "MN" + name + "_D0S" + k, MosType::N, y, select_b, n0 + k, s, 1);
+        add(n, "MP" + name + "_D0" + k, MosType::P, p0 + k, d0, "VDD", s, 1);
+        add(n, "MP" + name + "_D0S" + k, MosType::P, y, select, p0 + k, s, 1);
+        add(n, "MN" + name + "_D1" + k, MosType::N, n1 + k, d1, "VSS", s, 1);
+        add(n, "MN" + name + "_D1S" + k, MosType::N, y, select, n1 + k, s, 1);
+        add(n, "MP" + name + "_D1" + k, MosType::P, p1 + k, d1, "VDD", s, 1);
+        add(n, "MP" + name + "_D1S" + k, MosType::P, y, select_b, p1 + k, s, 1);
+    }
+}
+
+// S makes SB, and one MUX2I core with a leg a drive drives Y.
 void build_mux2i(Netlist& n, int drive, const UnitSizes& s) {
     int inverter = std::max(1, drive / 2);
     add(n, "MN_SB", MosType::N, "SB", "S", "VSS", s, inverter);
     add(n, "MP_SB", MosType::P, "SB", "S", "VDD", s, inverter);
-    for (int leg = 1; leg <= drive; ++leg) {
-        std::string k = drive == 1 ? "" : "_" + std::to_string(leg);
-        add(n, "MN_D0" + k, MosType::N, "n0" + k, "D0", "VSS", s, 1);
-        add(n, "MN_D0S" + k, MosType::N, "Y", "SB", "n0" + k, s, 1);
-        add(n, "MP_D0" + k, MosType::P, "p0" + k, "D0", "VDD", s, 1);
-        add(n, "MP_D0S" + k, MosType::P, "Y", "S", "p0" + k, s, 1);
-        add(n, "MN_D1" + k, MosType::N, "n1" + k, "D1", "VSS", s, 1);
-        add(n, "MN_D1S" + k, MosType::N, "Y", "S", "n1" + k, s, 1);
-        add(n, "MP_D1" + k, MosType::P, "p1" + k, "D1", "VDD", s, 1);
-        add(n, "MP_D1S" + k, MosType::P, "Y", "SB", "p1" + k, s, 1);
-    }
+    add_mux2i_core(n, "", "D0", "D1", "S", "SB", "Y", drive, s);
     n.inputs = {"D0", "D1", "S"};
+    n.outputs = {"Y"};
+}
+
+// Stage one is two MUX2I cores on S0 that make the inner nodes M0 = !(S0 ? D1 : D0) and
+// M1 = !(S0 ? D3 : D2). Stage two is a MUX2I core on S1, with a leg a drive, that drives Y from M0 and M1,
+// so Y = D[S1,S0]. Stage one and the two inverters stay at one finger.
+void build_mux4(Netlist& n, int drive, const UnitSizes& s) {
+    add(n, "MN_S0B", MosType::N, "S0B", "S0", "VSS", s, 1);
+    add(n, "MP_S0B", MosType::P, "S0B", "S0", "VDD", s, 1);
+    add(n, "MN_S1B", MosType::N, "S1B", "S1", "VSS", s, 1);
+    add(n, "MP_S1B", MosType::P, "S1B", "S1", "VDD", s, 1);
+    add_mux2i_core(n, "A", "D0", "D1", "S0", "S0B", "M0", 1, s);
+    add_mux2i_core(n, "B", "D2", "D3", "S0", "S0B", "M1", 1, s);
+    add_mux2i_core(n, "", "M0", "M1", "S1", "S1B", "Y", drive, s);
+    n.inputs = {"D0", "D1", "D2", "D3", "S0", "S1"};
     n.outputs = {"Y"};
 }
 
@@ -136,6 +161,7 @@ Netlist build_netlist(const CellSpec& spec, const UnitSizes& sizes) {
     if (spec.family == "MUX2I") build_mux2i(netlist, spec.drive, sizes);
     else if (spec.family == "TINV") build_tinv(netlist, spec.drive, sizes);
     else if (spec.family == "TBUF") build_tbuf(netlist, spec.drive, sizes);
+    else if (spec.family == "MUX4") build_mux4(netlist, spec.drive, sizes);
     else throw InputError("unknown family " + spec.family);
     return netlist;
 }

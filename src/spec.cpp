@@ -16,6 +16,7 @@ const std::vector<Family>& families() {
         {"MUX2I", "Y = !(S ? D1 : D0)", {"D0", "D1", "S", "VDD", "VSS", "Y"}},
         {"TINV", "Y = EN ? !A : Z", {"A", "EN", "VDD", "VSS", "Y"}},
         {"TBUF", "Y = EN ? A : Z", {"A", "EN", "VDD", "VSS", "Y"}},
+        {"MUX4", "Y = D[S1,S0]", {"D0", "D1", "D2", "D3", "S0", "S1", "VDD", "VSS", "Y"}},
     };
     return known;
 }

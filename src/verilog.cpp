@@ -16,6 +16,7 @@ std::string family_function(const std::string& family) {
     if (family == "MUX2I") return "  assign Y = ~(S ? D1 : D0);\n";
     if (family == "TINV") return "  notif1 (Y, A, EN);\n";
     if (family == "TBUF") return "  bufif1 (Y, A, EN);\n";
+    if (family == "MUX4") return "  assign Y = S1 ? (S0 ? D3 : D2) : (S0 ? D1 : D0);\n";
     throw InputError("no Verilog model for the family " + family);
 }
 

@@ -17,8 +17,9 @@ inline CellSpec family_spec(const std::string& family, int drive) {
     spec.family = family;
     spec.drive = drive;
     spec.name = family + "_X" + std::to_string(drive);
-    spec.pins = family == "MUX2I" ? std::vector<std::string>{"D0", "D1", "S", "Y", "VDD", "VSS"}
-                                  : std::vector<std::string>{"A", "EN", "Y", "VDD", "VSS"};
+    if (family == "MUX2I") spec.pins = {"D0", "D1", "S", "Y", "VDD", "VSS"};
+    else if (family == "MUX4") spec.pins = {"D0", "D1", "D2", "D3", "S0", "S1", "Y", "VDD", "VSS"};
+    else spec.pins = {"A", "EN", "Y", "VDD", "VSS"};
     return spec;
 }
 

@@ -248,3 +248,19 @@ TEST(CharSpecify, WrongCountOfDelaysFails) {
     ports.outputs = {"Y"};
     EXPECT_NE(error_of([&] { write_verilog(cell.spec, ports, {{"A", "", {0.1, 0.2, 0.3}}}); }), "");
 }
+
+// MUX4: each data input controls Y in one select state, and each select where its two data inputs differ.
+TEST(CharLogic, Mux4HasAWhenForEachSelectStateAndDataPair) {
+    auto logic = family_logic("MUX4", {"D0", "D1", "D2", "D3", "S0", "S1"});
+    InputState state{{"D0", false}, {"D1", true}, {"D2", true}, {"D3", false}, {"S0", true}, {"S1", true}};
+    EXPECT_EQ(logic.evaluate(state), Level::Low);   // D3
+    state["S0"] = false;
+    EXPECT_EQ(logic.evaluate(state), Level::High);  // D2
+    auto arcs = derive_arcs(logic);
+    const Arc* d2 = find_arc(arcs, "D2", ArcKind::Combinational, "!S0&S1");
+    ASSERT_TRUE(d2);
+    EXPECT_TRUE(d2->positive);
+    int select_arcs = 0;
+    for (const auto& arc : arcs) select_arcs += arc.pin == "S0" || arc.pin == "S1";
+    EXPECT_GE(select_arcs, 4);
+}

@@ -48,12 +48,31 @@ TEST(DoubleHeight, TbufSplitsAtTheOutputPair) {
     EXPECT_EQ(split_rows(halves.lower).columns, 8);
 }
 
-// A pin must be one piece of Metal1, so a port that both halves use is refused.
-TEST(DoubleHeight, PortInBothHalvesFails) {
+// A pin must be one piece of Metal1, so a unit that shares a port with the lower half moves down with it.
+// With the output pair's pull-up gated by A, every unit on A follows, and with them those on EN.
+TEST(DoubleHeight, UnitOnALowerPortMovesDown) {
     Netlist netlist = tbuf_x8();
     for (auto& device : netlist.devices)
         if (device.name == "MP_OUT") device.gate = "A";
-    EXPECT_THROW(split_halves(netlist), InputError);
+    Halves halves = split_halves(netlist);
+    for (const auto& port : netlist.ports) {
+        if (Netlist::is_supply(port)) continue;
+        EXPECT_FALSE(halves.lower.is_port(port) && halves.upper.is_port(port)) << port << " in both halves";
+    }
+    for (const auto& device : halves.upper.devices) EXPECT_EQ(device.name, "MN_RENB");
+}
+
+// MUX4_X2: stage two drives Y, and the S1 inverter shares S1 with it, so both stand in the lower half, and
+// the inner nodes M0 and M1 cross the middle rail.
+TEST(DoubleHeight, Mux4SplitsAtStageTwo) {
+    CellSpec spec = cases::family_spec("MUX4", 2);
+    spec.height = 2;
+    Halves halves = split_halves(build_netlist(spec, cases::inverter_sizes()));
+    EXPECT_EQ(halves.crossing, (std::vector<std::string>{"M0", "M1"}));
+    EXPECT_EQ(halves.lower.ports, (std::vector<std::string>{"S1", "Y", "VDD", "VSS", "M0", "M1"}));
+    EXPECT_EQ(halves.upper.ports, (std::vector<std::string>{"D0", "D1", "D2", "D3", "S0", "VDD", "VSS", "M0", "M1"}));
+    EXPECT_EQ(halves.lower.devices.size(), 18u);  // two legs of eight and the S1 inverter
+    EXPECT_EQ(halves.upper.devices.size(), 18u);  // two cores of eight and the S0 inverter
 }
 
 // Two nets that both go right on their way up: the search puts the part across of NG above that of PG, so

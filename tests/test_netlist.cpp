@@ -69,3 +69,22 @@ TEST(Netlist, Mux2iAtX2HasTwoLegsInEachBranch) {
     EXPECT_EQ(device(mux, "MP_D1S_2").gate, "SB");
     EXPECT_NE(write_cdl(mux).find("MN_D0S_2 Y SB n0_2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1"), std::string::npos);
 }
+
+// MUX4_X2: two stage-one cores of one leg on S0 make M0 and M1, and stage two on S1 has two legs.
+TEST(Netlist, Mux4AtX2IsTwoCoresOnS0AndTwoLegsOnS1) {
+    Netlist mux4 = build_netlist(spec("MUX4", 2), unit_sizes());
+    EXPECT_EQ(mux4.devices.size(), 36u);  // 2 inverters of 2, 2 cores of 8, 2 legs of 8
+    EXPECT_EQ(device(mux4, "MN_A_D0").gate, "D0");
+    EXPECT_EQ(device(mux4, "MN_A_D0S").drain, "M0");
+    EXPECT_EQ(device(mux4, "MN_A_D0S").gate, "S0B");
+    EXPECT_EQ(device(mux4, "MN_B_D1").gate, "D3");
+    EXPECT_EQ(device(mux4, "MP_B_D1S").drain, "M1");
+    EXPECT_EQ(device(mux4, "MN_D0_1").gate, "M0");
+    EXPECT_EQ(device(mux4, "MN_D1S_2").gate, "S1");
+    EXPECT_EQ(device(mux4, "MN_D0S_2").source, "n0_2");
+    // four terminals of stage two on Y a row, and one each of the stage-one cores on M0 and M1
+    auto count = terminals(mux4);
+    EXPECT_EQ(count["Y"], 8);
+    EXPECT_EQ(count["M0"], 4);
+    EXPECT_EQ(count["M1"], 4);
+}

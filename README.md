@@ -137,6 +137,12 @@ the halves. On the code of commit b2a8c6b, `build/ixsel build --spec cells/TBUF_
 wall time on one thread: the lower half routed at the first placement and the upper half at the 67th,
 at 12 sites. signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass for it.
 
+The MUX4 family (D0 to D3, S0, S1, Y; Y = D[S1,S0]) is in the generator: two MUX2I cores on S0 make
+the inner nodes M0 and M1, and a MUX2I core on S1 with a leg a drive makes Y. MUX4_X2 is not in the
+library yet, because the build of tests/cases/double/MUX4_X2.toml stops in routing its lower half, a
+MUX2I core of two legs like the MUX2I_X2 drive case (miss:mux4_x2). tests/test_mux4_case.py builds it
+and fails when it stops anywhere else or builds without its row being removed.
+
 ### Double-height cells and the power grid
 
 A user reads lef/ixsel_sites.lef after the kit's LEF and before our cell LEFs, and the floorplan adds
