@@ -63,8 +63,10 @@ names its row in signoff/pending, which ``make check`` prints on every CI run.
      - high
      - Placement blockages keep cells out of a band under each stripe, or the grid is made after
        placement with the instances fixed.
-     - signoff's routed check (DRC and LVS) on the release 2 block with double-height cells.
-       Pending as ``plan:ser16x4``, ``plan:double_height``, ``plan:MUX4_X2`` and ``plan:TBUF_X8``.
+     - signoff's routed check (DRC and LVS) on the release block, whose lane output is TBUF_X8 on
+       ixsel_DoubleSite rows that block/post_pdn.tcl cuts under the stripes with
+       lef/ixsel_double_rows.tcl (``make block`` and ``signoff run`` at commit 24b3d07). The four-lane
+       block with MUX4_X2 is pending as ``plan:ser16x4`` and ``plan:MUX4_X2``.
    * - 6
      - A wire moved by one horizontal track (0.42 µm) either keeps a legal 0.26 µm gap or merges
        into a short, so the route_m1_shift fault never shows a spacing error.
@@ -429,8 +431,12 @@ lane of findings 13 and 15 are built. What they do not yet cover stands as a row
      - medium
      - Gate nets cross on GatPoly wherever they can; where a Metal2 crossing stays, the routability
        test runs with pdn.tcl and the floorplan step is shipped for users.
-     - The routability test with pdn.tcl on the double-height cells. Pending as
-       ``plan:double_height``, ``plan:TBUF_X8`` and ``plan:MUX4_X2``.
+     - The routability test runs pdn.tcl and the shipped step lef/ixsel_double_rows.tcl, and checks
+       the Metal2 of every double-height instance against the grid's Metal2; without the step the
+       TBUF_X8 under the VDD stripe fails that check (tests/test_routability_double.py, passing at
+       commit 24b3d07). TBUF_X8's gate nets PG and NG cross on Metal2, because a GatPoly crossing
+       would need a break in the middle tie and a free column in the other half.
+       MUX4_X2 is pending as ``plan:MUX4_X2``.
    * - 17
      - The NAND4 of PSEL4 was called an unstacked output, but its nmos side is a four-high stack.
      - low

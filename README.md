@@ -265,25 +265,29 @@ release of the library needs an empty list.
 ## Build times
 
 The wall times below were measured on 2026-12-20 on fresh clones with an empty HOME, running
-`bash .ci/run`, once with all eight cores of this machine (commit 962c268) and once under
-`taskset -c 0,1` (commit d5726c2, which changes only tests), where `nproc` gives two workers. Other
-work ran on the machine during the eight-core run. `make` includes the venv with z3-solver from PyPI,
-the cells, their extraction and characterisation. `make check` routes the release 1 block, writes
-the release and block reports, runs the unit tests, with the routability block, six builds of the
-release cells, the decks that check the Liberty, the skew bench and the lane simulation, and runs
-`signoff run` (SIGNOFF OPEN both times).
+`bash .ci/run`. The eight-core run is of commit 24b3d07, with TBUF_X8 in the library and the drive
+cases in `make check`. The two-core run under `taskset -c 0,1` is of commit d5726c2, before TBUF_X8
+and the drive cases, and has not been repeated since. `make` includes the venv with z3-solver from
+PyPI, the cells, their extraction and characterisation. `make check` routes the release block, writes
+the release and block reports, runs the drive cases and the unit tests, and runs `signoff run`
+(SIGNOFF OPEN both times).
 
-| run | `make` | `make check` |
-| --- | --- | --- |
-| all eight cores | 110 s | 110 s |
-| two cores (`taskset -c 0,1`) | 124 s | 227 s |
+| run | commit | `make` | `make check` |
+| --- | --- | --- | --- |
+| all eight cores | 24b3d07 | 216 s | 1143 s |
+| two cores (`taskset -c 0,1`) | d5726c2 | 124 s | 227 s |
 
-The characterisation within `make` took the times below, from build/reports/characterisation.md of
-the same runs. Both runs simulate the same 1601 transients. The flow of the release 1 block took 43 s
-and 47 s of the two `make check` runs, as reports/block.md gives.
+Most of the eight-core `make check` is `make drives`: its six cases took 805 s there (its
+build/reports/units.md), and 1269 s under `taskset -c 6,7` with two workers (see "Drives above X1"). Most of the eight-core `make`
+is the build of TBUF_X8 (see "Double-height cells"), which runs on one thread. The characterisation
+within `make` of commit 24b3d07 simulated 2045 transients in 29.6 s of wall time with 8 workers, from
+its build/reports/characterisation.md.
 
-| cell | transients (tt + ss) | CPU s, eight cores | CPU s, two cores |
-| --- | ---: | ---: | ---: |
-| MUX2I_X1 | 554 + 603 | 77.0 | 61.0 |
-| TINV_X1 | 222 + 222 | 18.2 | 15.0 |
-| wall time of `ixsel char` | | 13.7 s (8 workers) | 39.4 s (2 workers) |
+| cell | transients (tt + ss) | CPU s (tt + ss) |
+| --- | ---: | ---: |
+| MUX2I_X1 | 554 + 603 | 37.6 + 40.6 |
+| TINV_X1 | 222 + 222 | 9.3 + 10.3 |
+| TBUF_X8 | 222 + 222 | 46.2 + 44.4 |
+
+The flow of the release block took 50 s on eight cores and 51 s under `taskset -c 0,1` on the
+fresh clone of commit 24b3d07, as reports/block.md gives.

@@ -20,7 +20,7 @@ ihp-sg13g2 platform from block/config.mk. The area, wire length and slack come f
 The standard cells and their area leave out the fill cells, and the utilisation is the cell area over
 the core area. The wire length is the detailed router's total after its last iteration.
 
-The areas are from `build/block/logs/ihp-sg13g2/ser16x4_lane/base/6_report.json` and the wire length from `build/block/logs/ihp-sg13g2/ser16x4_lane/base/5_2_route.json`, of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`.
+The areas are from `build/block/logs/ihp-sg13g2/ser16x4_lane/base/6_report.json` and the wire length from `build/block/logs/ihp-sg13g2/ser16x4_lane/base/5_2_route.json`, of commit `46548739a7e59fd2a26f818055d7e06610c614a5`.
 
 ## Timing
 
@@ -46,23 +46,23 @@ and neither is the output y, which has no output delay, so neither is in the fig
 | lane_clk | tt | 0.453 | setup | u_reset_fall/D | 0.084 | hold | u_reset_sync/D |
 | lane_clk | ss | 0.235 | setup | u_reset_fall/D | 0.133 | hold | u_reset_sync/D |
 
-The tt figures are from OpenSTA on 6_final.odb, 6_final.sdc and 6_final.spef in `build/block/results/ihp-sg13g2/ser16x4_lane/base` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, with `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` (revision 0.1.4) and `build/lib/ixsel_tt.lib`.
-The ss figures are from OpenSTA on 6_final.odb, 6_final.sdc and 6_final.spef in `build/block/results/ihp-sg13g2/ser16x4_lane/base` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, with `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib` (revision 0.1.4) and `build/lib/ixsel_ss.lib`.
+The tt figures are from OpenSTA on 6_final.odb, 6_final.sdc and 6_final.spef in `build/block/results/ihp-sg13g2/ser16x4_lane/base` of commit `46548739a7e59fd2a26f818055d7e06610c614a5`, with `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` (revision 0.1.4) and `build/lib/ixsel_tt.lib`.
+The ss figures are from OpenSTA on 6_final.odb, 6_final.sdc and 6_final.spef in `build/block/results/ihp-sg13g2/ser16x4_lane/base` of commit `46548739a7e59fd2a26f818055d7e06610c614a5`, with `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib` (revision 0.1.4) and `build/lib/ixsel_ss.lib`.
 
 The flow itself times the block at tt alone, with the platform's copy of the typical library in place
 of the kit's, `$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib` (revision 0.1.3). Its final report gives
 a worst setup slack of 0.460 ns and a worst hold slack of 0.089 ns over both clocks,
-in `build/block/logs/ihp-sg13g2/ser16x4_lane/base/6_report.json` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`.
+in `build/block/logs/ihp-sg13g2/ser16x4_lane/base/6_report.json` of commit `46548739a7e59fd2a26f818055d7e06610c614a5`.
 
 ## Flow wall time
 
 | run | commit | cores | wall time (s) | wall time (min:s) |
 | --- | --- | ---: | ---: | ---: |
-| `build/block_times/eight_cores.toml` | `962c268cf157b76a71ded79d581d5e8d3f3555c1` | 8 | 43 | 0:43 |
-| `build/block_times/two_cores.toml` | `d5726c26e06ef873f3cf8710bda39ca920746706` | 2 | 47 | 0:47 |
+| `build/block_times/eight_cores.toml` | `24b3d078d67833f2a62896f93ac928147c633ec0` | 8 | 50 | 0:50 |
+| `build/block_times/two_cores.toml` | `24b3d078d67833f2a62896f93ac928147c633ec0` | 2 | 51 | 0:51 |
 
 A wall time covers the flow of `make block` from synthesis to the final report. The flow runs with
 as many threads as nproc gives, which is the cores column, so a run under `taskset -c 0,1` has two.
 
 The wall times are from the files in the run column, each of a run of `make block` at the commit
-beside it. A file that names no commit is taken as of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`.
+beside it. A file that names no commit is taken as of commit `46548739a7e59fd2a26f818055d7e06610c614a5`.
