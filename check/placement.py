@@ -2,10 +2,10 @@
 """The independent placement check of the cells. It reads a cell's transistors from its CDL and the kit's rule
 values, places the fingers in an nmos and a pmos row with z3 and finds the least width in sites. Its model works
 on x positions: each gate column is shared by both rows, and contacts and Activ edges lie between the gates where
-the rules allow. A double-height cell is split into the units that drive an output, which go to the lower half,
-and the rest, and each half is placed with its own model; the wider half gives the cell's width. The least width
-is compared with the generator's placement, greedy's and the built LEF, and a narrower one is a miss that
-signoff/pending must list.
+the rules allow. A double-height cell is split into the units that drive an output or share a port with them,
+which go to the lower half, and the rest, and each half is placed with its own model; the wider half gives the
+cell's width. The least width is compared with the generator's placement, greedy's and the built LEF, and a
+narrower one is a miss that signoff/pending must list.
 """
 
 import argparse
@@ -310,8 +310,9 @@ def open_nets(netlist):
 # double height
 
 def split_halves(netlist):
-    """The lower half (the units that drive an output port) and the upper half of a double-height cell. A unit is
-    a group of transistors joined by uncontacted shared diffusions, such as one leg of a stack."""
+    """The lower half (the units that drive an output port, and the units that share a port with them) and the
+    upper half of a double-height cell. A unit is a group of transistors joined by uncontacted shared diffusions,
+    such as one leg of a stack."""
     if netlist["directions"] is None:
         raise CheckError(f"{netlist['path']}: .SUBCKT {netlist['cell']} has no *.PININFO, so its outputs are not "
                          "known for the split of the double-height cell")
@@ -334,15 +335,25 @@ def split_halves(netlist):
         holders = [k for k, device in enumerate(devices) if net in (device["drain"], device["source"])]
         for k in holders[1:]:
             unit[root(k)] = root(holders[0])
-    drives = {root(k) for k, device in enumerate(devices) if {device["drain"], device["source"]} & outputs}
-    members = {"lower": [d for k, d in enumerate(devices) if root(k) in drives],
-               "upper": [d for k, d in enumerate(devices) if root(k) not in drives]}
-    if not members["lower"]:
+    below = {root(k) for k, device in enumerate(devices) if {device["drain"], device["source"]} & outputs}
+    if not below:
         raise CheckError(f"{netlist['cell']}: no transistor drives an output, so the lower half of the double-height "
                          "cell is empty")
+    # a pin is one piece of Metal1, so a unit on a port of the lower half joins it
+    signal_ports = set(netlist["ports"]) - set(SUPPLIES)
+    while True:
+        lower_ports = {net for k, device in enumerate(devices) if root(k) in below
+                       for net in (device["drain"], device["gate"], device["source"]) if net in signal_ports}
+        joining = {root(k) for k, device in enumerate(devices) if root(k) not in below
+                   and lower_ports & {device["drain"], device["gate"], device["source"]}}
+        if not joining:
+            break
+        below |= joining
+    members = {"lower": [d for k, d in enumerate(devices) if root(k) in below],
+               "upper": [d for k, d in enumerate(devices) if root(k) not in below]}
     if not members["upper"]:
-        raise CheckError(f"{netlist['cell']}: every transistor lies in a unit that drives an output, so the upper "
-                         "half of the double-height cell is empty")
+        raise CheckError(f"{netlist['cell']}: every transistor lies in a unit that drives an output or shares a port "
+                         "with one, so the upper half of the double-height cell is empty")
 
     # nets of both halves leave each half as a port would
     def nets(group):

@@ -33,39 +33,26 @@ Netlist half_of(const Netlist& netlist, const std::vector<int>& devices) {
 }  // namespace
 
 Halves split_halves(const Netlist& netlist) {
-    // units that drive an output, then every unit that shares a port with them, go to the lower half
+    // units that drive an output, then every unit that shares a port with the lower half, go to the lower half
     std::vector<Unit> units = placement_units(netlist);
+    std::vector<std::set<std::string>> nets(units.size());
     std::vector<bool> below(units.size(), false);
-    std::set<std::string> lower_ports;
-    auto take = [&](size_t u) {
-        below[u] = true;
+    for (size_t u = 0; u < units.size(); ++u)
         for (const auto& member : units[u].members) {
             const Device& device = netlist.devices[member.device];
-            for (const auto* net : {&device.gate, &device.drain, &device.source})
-                if (netlist.is_port(*net) && !Netlist::is_supply(*net)) lower_ports.insert(*net);
+            nets[u].insert({device.gate, device.drain, device.source});
+            for (const auto& output : netlist.outputs)
+                below[u] = below[u] || device.drain == output || device.source == output;
         }
-    };
-    for (size_t u = 0; u < units.size(); ++u)
-        for (const auto& member : units[u].members)
-            for (const auto& output : netlist.outputs) {
-                const Device& device = netlist.devices[member.device];
-                if (device.drain == output || device.source == output) below[u] = true;
-            }
-    for (size_t u = 0; u < units.size(); ++u)
-        if (below[u]) take(u);
     for (bool moved = true; moved;) {
         moved = false;
-        for (size_t u = 0; u < units.size(); ++u) {
-            if (below[u]) continue;
-            for (const auto& member : units[u].members) {
-                const Device& device = netlist.devices[member.device];
-                for (const auto* net : {&device.gate, &device.drain, &device.source})
-                    if (!below[u] && lower_ports.count(*net)) {
-                        take(u);
-                        moved = true;
-                    }
-            }
-        }
+        std::set<std::string> lower_ports;
+        for (size_t u = 0; u < units.size(); ++u)
+            for (const auto& net : nets[u])
+                if (below[u] && netlist.is_port(net) && !Netlist::is_supply(net)) lower_ports.insert(net);
+        for (size_t u = 0; u < units.size(); ++u)
+            for (const auto& net : nets[u])
+                if (!below[u] && lower_ports.count(net)) below[u] = moved = true;
     }
     std::vector<int> lower, upper;
     for (size_t u = 0; u < units.size(); ++u)
@@ -73,20 +60,18 @@ Halves split_halves(const Netlist& netlist) {
     std::sort(lower.begin(), lower.end());
     std::sort(upper.begin(), upper.end());
     if (lower.empty() || upper.empty())
-        throw InputError(netlist.cell + ": a double-height cell needs devices that drive an output and devices that do not");
+        throw InputError(netlist.cell + ": a double-height cell needs devices that drive an output or share a port with them, and "
+                                        "devices that do not");
 
     Halves halves{half_of(netlist, lower), half_of(netlist, upper), {}};
-    std::set<std::string> nets;
+    std::set<std::string> lower_nets;
     for (const auto& device : halves.lower.devices)
         for (const auto* net : {&device.gate, &device.drain, &device.source})
-            if (!Netlist::is_supply(*net)) nets.insert(*net);
-    for (const auto& net : nets) {
+            if (!Netlist::is_supply(*net)) lower_nets.insert(*net);
+    for (const auto& net : lower_nets) {
         bool both = std::any_of(halves.upper.devices.begin(), halves.upper.devices.end(),
                                 [&](const Device& device) { return uses(device, net); });
         if (!both) continue;
-        // a pin must be one piece of Metal1, so a port may not lie in both halves
-        if (netlist.is_port(net))
-            throw InputError(netlist.cell + ": pin " + net + " is used in both halves of the double-height cell");
         halves.crossing.push_back(net);
         halves.lower.ports.push_back(net);
         halves.upper.ports.push_back(net);

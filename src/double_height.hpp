@@ -13,15 +13,14 @@
 
 namespace ixsel {
 
-inline constexpr const char* double_site_name = "ixsel_DoubleSite";
-
 struct Halves {
     Netlist lower, upper;
     std::vector<std::string> crossing;  // nets of both halves other than the supplies, in name order
 };
 
-// Splits the netlist by placement units. Each half keeps the cell's ports that its devices use and takes
-// the crossing nets as ports of its own, so that the router gives each of them a pin.
+// Splits the netlist by placement units. Each half keeps the cell's ports that its devices use, which no
+// other half uses, because a pin must be one piece of Metal1, and takes the crossing nets as ports of its
+// own, so that the router gives each of them a pin.
 Halves split_halves(const Netlist& netlist);
 
 // Via1 and Metal2 that join each crossing net's pin in the lower half to its pin in the upper half, both in

@@ -10,9 +10,9 @@
 
 #include <nlohmann/json.hpp>
 
+#include "double_height.hpp"
 #include "gds.hpp"
 #include "geometry_json.hpp"
-#include "double_height.hpp"
 #include "layout.hpp"
 #include "lef.hpp"
 #include "template.hpp"
@@ -23,7 +23,7 @@ namespace ixsel {
 namespace {
 
 void write_text(const std::filesystem::path& path, const std::string& text) {
-    std::filesystem::create_directories(path.parent_path());
+    if (path.has_parent_path()) std::filesystem::create_directories(path.parent_path());
     std::ofstream out(path);
     if (!out) throw InputError("cannot write " + path.string());
     out << text;
@@ -238,7 +238,6 @@ BuildResult build_cell(const BuildOptions& options) {
     write_text(run.view("cdl", ".cdl"), write_cdl(result.netlist));
 
     Template tmpl = single_height_template(rules, sizes);
-    std::vector<std::pair<std::string, const Netlist*>> half_reports;
     Halves halves;
     RuleTable lef_rules = rules;
     if (spec.height == 1) {
@@ -298,6 +297,10 @@ BuildResult build_cell(const BuildOptions& options) {
     write_text(run.view("reports", ".json"), report.dump(2) + "\n");
     run.replace_views();
     return result;
+}
+
+void write_sites(const BuildOptions& options, const std::filesystem::path& path) {
+    write_text(path, write_sites_lef(load_rules(options.kit, options.pdk_root)));
 }
 
 }  // namespace ixsel

@@ -39,4 +39,7 @@ struct BuildResult {
 // cell's views in options.out are the ones that were there before.
 BuildResult build_cell(const BuildOptions& options);
 
+// Writes the LEF of the double-height site to PATH.
+void write_sites(const BuildOptions& options, const std::filesystem::path& path);
+
 }  // namespace ixsel

@@ -6,7 +6,7 @@
 #include <sstream>
 #include <vector>
 
-#include "double_height.hpp"
+#include "template.hpp"
 
 namespace ixsel {
 

@@ -1,7 +1,6 @@
 // ixsel: generates selector and three-state cells for IHP SG13G2.
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <sched.h>
 
@@ -9,7 +8,6 @@
 
 #include "char.hpp"
 #include "generator.hpp"
-#include "lef.hpp"
 
 int main(int argc, char** argv) {
     CLI::App app{"ixsel: selector and three-state cells for IHP SG13G2"};
@@ -54,12 +52,7 @@ int main(int argc, char** argv) {
     char_options.pdk_root = root;
     if (*sites) {
         try {
-            std::string text = ixsel::write_sites_lef(ixsel::load_rules(options.kit, options.pdk_root));
-            std::filesystem::create_directories(sites_out.parent_path().empty() ? "." : sites_out.parent_path());
-            std::ofstream out(sites_out);
-            out << text;
-            out.close();
-            if (!out) throw ixsel::InputError("cannot write " + sites_out.string());
+            ixsel::write_sites(options, sites_out);
         } catch (const std::exception& error) {
             std::cerr << "ixsel: error: " << error.what() << "\n";
             return 1;

@@ -116,6 +116,7 @@ private:
     std::vector<NetTask> tasks_;
     std::vector<std::vector<NetRect>> edge_cache_;  // edge_shapes by edge id
 
+    std::vector<Shape> gates_;  // gate poly of every column
     std::vector<Strap> straps_;
     std::set<std::pair<int, int>> dropped_;  // (contact column, place) that a comb of another net rules out
 
@@ -206,7 +207,8 @@ void Router::build_fixed() {
         fixed_[column.net].push_back({Layer::Metal1, column.places.front().metal});
         for (const auto& contact : column.places.front().contacts) fixed_[column.net].push_back({Layer::Cont, contact});
     }
-    for (const auto& shape : gate_poly(frame_, rules_)) fixed_[shape.net].push_back({Layer::GatPoly, shape.rect});
+    gates_ = gate_poly(frame_, rules_);
+    for (const auto& shape : gates_) fixed_[shape.net].push_back({Layer::GatPoly, shape.rect});
 
     auto& activ = fixed_["#activ"];
     for (const auto* diffusions : {&frame_.n_diffusions, &frame_.p_diffusions})
@@ -224,9 +226,8 @@ void Router::build_fixed() {
     }
 }
 
-// Straps of each unit, in the order of the units: first the combs, then the poly straps. A strap that would
-// conflict with another net, leave a contact of another net with no place, or break a rule within its own
-// net is not drawn, and the router joins those terminals itself.
+// Straps of the units: first each unit's combs, then the poly straps, the widest spans first. A strap that
+// add_strap refuses is not drawn, and the router joins those terminals itself.
 void Router::build_straps() {
     const Template& t = frame_.tmpl;
     const int columns = static_cast<int>(frame_.gates.size());
@@ -330,13 +331,13 @@ bool Router::add_strap(Strap strap) {
             if (!dropped.count({static_cast<int>(i), static_cast<int>(p)})) ++kept;
         }
         if (kept == 0) return false;
-        // a comb takes the inner place of its own contacts, and no other strap may have ruled it out
     }
+    // a comb takes the inner place of its own contacts, and no other strap may have ruled it out
     for (int i : strap.contacts)
         if (dropped.count({i, static_cast<int>(frame_.contacts[i].places.size()) - 1})) return false;
     // every gate of another net keeps a place in the gap for its poly pad
     const Template& t = frame_.tmpl;
-    for (const auto& shape : gate_poly(frame_, rules_)) {
+    for (const auto& shape : gates_) {
         if (shape.net == strap.net || Netlist::is_supply(shape.net)) continue;
         Rect in_gap{shape.rect.x0, std::max(shape.rect.y0, t.pad_n_y), shape.rect.x1, std::min(shape.rect.y1, t.pad_p_y)};
         std::vector<NetRect> near;
@@ -404,8 +405,7 @@ void Router::build_tasks() {
             for (const auto& shape : straps_[b].shapes) joined = joined || touches(straps_[a], shape.rect, shape.layer);
             if (joined) group[find(static_cast<int>(a))] = find(static_cast<int>(b));
         }
-    const std::vector<Shape> gates = gate_poly(frame_, rules_);
-    for (const auto& shape : gates) {
+    for (const auto& shape : gates_) {
         int first = -1;
         for (size_t s = 0; s < straps_.size(); ++s) {
             if (straps_[s].net != shape.net || !touches(straps_[s], shape.rect, Layer::GatPoly)) continue;
@@ -441,7 +441,7 @@ void Router::build_tasks() {
     }
     // gate poly where it lies in the gap between the rows
     const Template& t = frame_.tmpl;
-    for (const auto& shape : gates) {
+    for (const auto& shape : gates_) {
         if (Netlist::is_supply(shape.net)) continue;
         Rect in_gap{shape.rect.x0, std::max(shape.rect.y0, t.pad_n_y), shape.rect.x1, std::min(shape.rect.y1, t.pad_p_y)};
         std::vector<int> nodes = nodes_on(poly, in_gap);

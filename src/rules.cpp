@@ -55,7 +55,6 @@ std::vector<double> lef_numbers(const std::filesystem::path& path, const std::st
     return numbers;
 }
 
-
 double RuleTable::value(const std::string& key) const {
     auto it = values.find(key);
     if (it == values.end()) throw InputError("rule " + key + " is missing from " + std::string(kit_files::rule_values));

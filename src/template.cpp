@@ -86,10 +86,11 @@ void draw_double_template(Geometry& g, const Template& t, const RuleTable& rules
     Coord rail_half = t.rail_width / 2;
     Coord tie_half = t.tie_height / 2;
     Coord contact = rules.length("Cnt_a");
-    Coord h = t.height, top = 2 * t.height;
+    Coord top = 2 * t.height;
+    const std::pair<Coord, const char*> rails[] = {{0, "VSS"}, {t.height, "VDD"}, {top, "VSS"}};
 
     // rails and ties
-    for (auto [y, net] : {std::make_pair(Coord{0}, "VSS"), std::make_pair(h, "VDD"), std::make_pair(top, "VSS")}) {
+    for (auto [y, net] : rails) {
         g.add(Layer::Metal1, {0, y - rail_half, width, y + rail_half}, net);
         g.add(Layer::Activ, {0, y - tie_half, width, y + tie_half}, net);
         for (Coord x = t.tie_contact_offset; x + contact / 2 <= width; x += t.tie_contact_pitch)
@@ -107,7 +108,7 @@ void draw_double_template(Geometry& g, const Template& t, const RuleTable& rules
     g.add(Layer::prBoundary, {0, 0, width, top});
 
     // rail pins, each VSS rail labelled
-    for (auto [y, net] : {std::make_pair(Coord{0}, "VSS"), std::make_pair(h, "VDD"), std::make_pair(top, "VSS")}) {
+    for (auto [y, net] : rails) {
         g.add(Layer::Metal1Pin, {0, y - rail_half, width, y + rail_half}, net);
         g.labels.push_back({Layer::Metal1Text, width / 2, y, net});
     }

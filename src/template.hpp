@@ -34,6 +34,8 @@ Template single_height_template(const RuleTable& rules, const UnitSizes& sizes);
 // rails, ties, NWell, pSD and prBoundary of a cell of the given width
 void draw_template(Geometry& geometry, const Template& tmpl, const RuleTable& rules, Coord width);
 
+inline constexpr const char* double_site_name = "ixsel_DoubleSite";
+
 // The double-height template from the single-height one: VSS rails at 0 and twice the height, a shared VDD
 // rail in the middle, ties under all three, the upper half mirrored, one NWell across the middle, and the
 // rails' pins and labels.

@@ -271,11 +271,25 @@ class DoubleHeight(ResolveRun):
                          (4, 4, 2))
 
     def test_units_of_a_stack_stay_together(self):
-        # MN_A and MP_A touch no output, but share their uncontacted n0 and p0 with MN_EN and MP_EN, which drive Y
+        # MN_A and MP_A touch no output, but share their uncontacted n0 and p0 with MN_EN and MP_EN, which drive
+        # Y. The EN inverter shares the port EN with them, so it joins the lower half, and only the AN inverter
+        # stands above, with A crossing.
         solved = self.solve_double("DTINV")
-        self.assertEqual(sorted(solved["halves"]["lower"]["devices"]), ["MN_A", "MN_EN", "MP_A", "MP_EN"])
-        self.assertEqual(sorted(solved["halves"]["upper"]["devices"]), ["MN_ENB", "MP_ENB"])
-        self.assertEqual(solved["crossing"], ["EN", "ENB"])
+        self.assertEqual(sorted(solved["halves"]["lower"]["devices"]),
+                         ["MN_A", "MN_EN", "MN_ENB", "MP_A", "MP_EN", "MP_ENB"])
+        self.assertEqual(sorted(solved["halves"]["upper"]["devices"]), ["MN_AI", "MP_AI"])
+        self.assertEqual(solved["crossing"], ["A"])
+
+    def test_every_unit_on_a_lower_port_leaves_no_upper_half(self):
+        # without the AN inverter, the EN inverter follows EN into the lower half and nothing is left above
+        with open(os.path.join(CASES, "cdl", "DTINV.cdl"), encoding="utf-8") as handle:
+            text = handle.read()
+        text = text.replace("DTINV AN EN", "DTINV A EN").replace("*.PININFO AN:I", "*.PININFO A:I")
+        text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(("MN_AI", "MP_AI")))
+        cdl = self.write(os.path.join("cdl", "DTINV.cdl"), text)
+        result = self.run_check("solve", cdl, "--rules", os.path.join(CASES, "rules.json"), "--kit-lef",
+                                os.path.join(CASES, "kit.lef"), "--lef-dir", os.path.join(CASES, "lef"))
+        self.assert_fails_naming(result, "DTINV", "shares a port", "upper half of the double-height cell is empty")
 
     def test_height_just_past_two_rows(self):
         lef = self.variant(os.path.join(CASES, "lef", "DBUF.lef"), "BY 7.56", "BY 7.561",

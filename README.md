@@ -181,9 +181,9 @@ check. At commit 275eacd the check places MUX2I_X1 in 7 sites against the genera
 none of the generator's placements of 7 sites routes, and TINV_X1 in 5 sites like the generator.
 
 A double-height cell, whose LEF is two rows (7.56 µm) high, is checked half by half. The check reads
-the split from the CDL's own ports and directions: every unit that drives an output port goes to the
-lower half and the rest to the upper half, where a unit is a group of transistors joined by
-uncontacted shared diffusions. Each half is placed with its own model, and the wider half gives the
+the split from the CDL's own ports and directions: every unit that drives an output port, and every
+unit that shares a port with those, goes to the lower half and the rest to the upper half, where a unit
+is a group of transistors joined by uncontacted shared diffusions. Each half is placed with its own model, and the wider half gives the
 cell's width. At commit 864a676 the check places TBUF_X8 in 11 sites (lower half 10, upper half 11)
 against the generator's 12, whose upper half holds a spacer column, so signoff/pending has the row
 resolve:TBUF_X8.
