@@ -19,10 +19,10 @@ drawn columns are checked, the gate columns and Activ breaks of the built geomet
 ## Halves of the double-height cells
 
 A double-height cell is placed half by half. The check reads the split from the CDL: every unit that
-drives an output port goes to the lower half and every other unit to the upper half, where a unit is
-a group of transistors joined by uncontacted shared diffusions. Each half is placed with its own
-model, and the wider half gives the cell's width. The height of the built LEF (7.56 µm, two rows)
-marks the cell as double height.
+drives an output port, and every unit that shares a port with those, goes to the lower half and every
+other unit to the upper half, where a unit is a group of transistors joined by uncontacted shared
+diffusions. Each half is placed with its own model, and the wider half gives the cell's width. The
+height of the built LEF (7.56 µm, two rows) marks the cell as double height.
 
 | cell | half | generator (sites) | greedy (sites) | check (sites) | generator's placement in the check (sites) |
 | --- | --- | ---: | ---: | ---: | ---: |
@@ -44,5 +44,5 @@ Each row lists its transistors from left to right. An unflipped transistor has i
 | TBUF_X8 | upper nmos | MN_ENB (flipped), MN_RENB, MN_RA, MN_NEN_2, MN_NA_2, MN_NA_1 (flipped), MN_NEN_1 (flipped) |
 | TBUF_X8 | upper pmos | MP_RA_1, MP_RENB_1, MP_RENB_2 (flipped), MP_RA_2 (flipped), MP_NEN, MP_NA, MP_ENB |
 
-The widths and placements are from one run of the check at commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, which read the
+The widths and placements are from one run of the check at commit `933451957b56bc77d1a49b13c4aa7a54abeca3d0`, which read the
 generator's reports and LEF views of that build.
