@@ -9,6 +9,23 @@
 #include "char.hpp"
 #include "generator.hpp"
 
+namespace {
+
+// Refuse an output folder that is a file, or lies under one, before any work: the writers would fail later with
+// a bare filesystem error.
+void require_folder(const std::filesystem::path& out) {
+    std::error_code error;
+    for (auto path = out; path != path.parent_path(); path = path.parent_path()) {
+        auto status = std::filesystem::status(path, error);
+        if (status.type() == std::filesystem::file_type::not_found) continue;
+        if (std::filesystem::is_directory(status) || error) return;
+        if (path == out) throw ixsel::InputError("--out " + out.string() + " is not a folder");
+        throw ixsel::InputError("--out " + out.string() + " lies under " + path.string() + ", which is not a folder");
+    }
+}
+
+}  // namespace
+
 int main(int argc, char** argv) {
     CLI::App app{"ixsel: selector and three-state cells for IHP SG13G2"};
     app.require_subcommand(1);
@@ -61,6 +78,7 @@ int main(int argc, char** argv) {
     }
     if (*characterise) {
         try {
+            require_folder(char_options.out);
             auto result = ixsel::characterise(char_options);
             ixsel::write_char_views(result, char_options);
             for (const auto& cost : result.costs)
@@ -73,6 +91,7 @@ int main(int argc, char** argv) {
         return 0;
     }
     try {
+        require_folder(options.out);
         auto result = ixsel::build_cell(options);
         std::cout << result.spec.name << ": " << result.placement.sites << " sites (greedy "
                   << result.greedy.sites << "), " << result.placements_tried << " placements, "

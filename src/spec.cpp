@@ -25,6 +25,15 @@ namespace {
 
 const std::vector<std::int64_t> drives = {1, 2, 4, 8, 16};
 
+const std::vector<std::string> spec_keys = {"name", "family", "drive", "height", "function", "pins", "solver"};
+const std::vector<std::string> solver_keys = {"seed", "placement_rlimit", "routing_rlimit", "candidates_per_net",
+                                              "max_candidates_per_net", "widths", "attempts", "placements",
+                                              "placements_listed"};
+
+bool known(const std::vector<std::string>& keys, const std::string& key) {
+    return std::find(keys.begin(), keys.end(), key) != keys.end();
+}
+
 template <typename T>
 T required(const toml::table& table, const std::string& key, const std::string& source) {
     auto node = table[key];
@@ -41,6 +50,16 @@ std::uint64_t required_count(const toml::table& table, const std::string& key, c
     if (value > static_cast<std::int64_t>(std::numeric_limits<unsigned>::max()))
         throw InputError(source + ": " + key + " must be at most " + std::to_string(std::numeric_limits<unsigned>::max()));
     return static_cast<std::uint64_t>(value);
+}
+
+// z3 takes its random seed as an unsigned 32-bit number
+unsigned required_seed(const toml::table& table, const std::string& key, const std::string& source) {
+    auto value = required<std::int64_t>(table, key, source);
+    auto most = std::numeric_limits<unsigned>::max();
+    if (value < 0 || value > static_cast<std::int64_t>(most))
+        throw InputError(source + ": " + key + " must be from 0 to " + std::to_string(most) + ", not " +
+                         std::to_string(value));
+    return static_cast<unsigned>(value);
 }
 
 }  // namespace
@@ -67,6 +86,15 @@ CellSpec parse_spec(const std::string& text, const std::string& source) {
         std::ostringstream message;
         message << source << ": not a cell spec: " << error.description();
         throw InputError(message.str());
+    }
+
+    // unknown keys
+    for (const auto& [key, value] : table) {
+        std::string name(key.str());
+        if (known(spec_keys, name)) continue;
+        if (known(solver_keys, name))
+            throw InputError(source + ": unknown key " + name + " at the top level; it belongs in the [solver] table");
+        throw InputError(source + ": unknown key " + name);
     }
 
     CellSpec spec;
@@ -124,7 +152,7 @@ CellSpec parse_spec(const std::string& text, const std::string& source) {
         std::string where = source + " [solver]";
         for (const auto& [key, value] : *solver) {
             std::string name(key.str());
-            if (name == "seed") spec.limits.seed = static_cast<unsigned>(required<std::int64_t>(*solver, name, where));
+            if (name == "seed") spec.limits.seed = required_seed(*solver, name, where);
             else if (name == "placement_rlimit") spec.limits.placement_rlimit = required_count(*solver, name, where);
             else if (name == "routing_rlimit") spec.limits.routing_rlimit = required_count(*solver, name, where);
             else if (name == "candidates_per_net") spec.limits.candidates_per_net = static_cast<int>(required_count(*solver, name, where));

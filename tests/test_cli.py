@@ -50,6 +50,11 @@ def build(spec, out, *options):
                           cwd=SOURCE, capture_output=True, text=True, check=False)
 
 
+def characterise(*options):
+    return subprocess.run([program(), "char", *map(str, options)], cwd=SOURCE, capture_output=True, text=True,
+                          check=False)
+
+
 def run_script(script, *arguments):
     return subprocess.run([sys.executable, str(script), *map(str, arguments)],
                           cwd=SOURCE, capture_output=True, text=True, check=False)
@@ -167,6 +172,47 @@ class BadInput(Scratch):
     def test_kit_nokit(self):
         out = self.path / "out"
         self.assert_refused(build(SOURCE / "cells" / "TINV_X1.toml", out, "--kit", "nokit"), out, "nokit")
+
+
+class OutputFile(Scratch):
+    """An --out that names a regular file, or a folder under one."""
+
+    DATA = b"not a folder\n"
+
+    def setUp(self):
+        super().setUp()
+        self.file = self.path / "out"
+        self.file.write_bytes(self.DATA)
+
+    def assert_refused(self, run, out):
+        """Expects RUN to refuse OUT as not a folder and to leave the scratch folder as it was."""
+        before = files_under(self.path)
+        result = run()
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertTrue(result.stderr.startswith("ixsel: error: "), result.stderr)
+        self.assertNotIn("filesystem error", result.stderr)
+        for name in (str(out), str(self.file), "not a folder"):
+            self.assertIn(name, result.stderr)
+        self.assertEqual(files_under(self.path), before, result.stderr)
+        self.assertTrue(self.file.is_file())
+        self.assertEqual(self.file.read_bytes(), self.DATA)
+
+    def test_build_out_is_a_file(self):
+        self.assert_refused(lambda: build(SOURCE / "cells" / "TINV_X1.toml", self.file), self.file)
+
+    def test_build_out_under_a_file(self):
+        out = self.file / "views"
+        self.assert_refused(lambda: build(SOURCE / "cells" / "TINV_X1.toml", out), out)
+
+    def test_char_out_is_a_file(self):
+        # an extracted netlist and a LEF that char reads before it makes its worker folders
+        extracted, lef = self.path / "extracted", self.path / "lef"
+        extracted.mkdir()
+        lef.mkdir()
+        (extracted / "TINV_X1.spice").write_text(".subckt TINV_X1 A EN Y VDD VSS\n.ends\n")
+        (lef / "TINV_X1.lef").write_text("MACRO TINV_X1\n  SIZE 1.92 BY 3.78 ;\nEND TINV_X1\n")
+        self.assert_refused(lambda: characterise("--spec", SOURCE / "cells" / "TINV_X1.toml", "--extracted", extracted,
+                                                 "--lef", lef, "--out", self.file, "--workers", 1), self.file)
 
 
 class Rebuild(Scratch):

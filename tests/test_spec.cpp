@@ -144,6 +144,39 @@ TEST(Spec, UnknownSolverKey) {
     expect_refused(text, "tinv_timeout", {"tinv_timeout", "[solver]", "unknown key timeout"});
 }
 
+TEST(Spec, UnknownTopLevelKey) {
+    std::string text = replaced(tinv_spec, "height = 1\n", "height = 1\ncolour = \"red\"\n");
+    expect_refused(text, "tinv_colour", {"tinv_colour", "unknown key colour"});
+}
+
+TEST(Spec, SolverKeyAtTopLevel) {
+    expect_refused(case_text("solver_key_at_top.toml"), "solver_key_at_top.toml",
+                   {"solver_key_at_top.toml", "unknown key placement_rlimit", "[solver]"});
+
+    // every solver key is refused above [solver] and read within it
+    for (std::string key : {"seed", "placement_rlimit", "routing_rlimit", "candidates_per_net", "max_candidates_per_net",
+                            "widths", "attempts", "placements", "placements_listed"}) {
+        std::string top = replaced(tinv_spec, "[solver]\n", key + " = 1\n\n[solver]\n");
+        expect_refused(top, "tinv_top_" + key, {"tinv_top_" + key, "unknown key " + key, "[solver]"});
+        std::string within = replaced(tinv_spec, "seed = 1\n", key + " = 1\n");
+        EXPECT_EQ(spec_error(within, "tinv_" + key), "<no error>") << key;
+    }
+}
+
+TEST(Spec, SeedEndsAccepted) {
+    EXPECT_EQ(parse_spec(replaced(tinv_spec, "seed = 1\n", "seed = 0\n"), "tinv_seed_0").limits.seed, 0u);
+    EXPECT_EQ(parse_spec(replaced(tinv_spec, "seed = 1\n", "seed = 4294967295\n"), "tinv_seed_top").limits.seed,
+              4294967295u);
+}
+
+// 2^32 would be seed 0 in 32 bits, and -1 would be 2^32 - 1
+TEST(Spec, SeedPastEndsRefused) {
+    expect_refused(replaced(tinv_spec, "seed = 1\n", "seed = -1\n"), "tinv_seed_negative",
+                   {"tinv_seed_negative", "[solver]", "seed must be from 0 to 4294967295", "not -1"});
+    expect_refused(replaced(tinv_spec, "seed = 1\n", "seed = 4294967296\n"), "tinv_seed_wide",
+                   {"tinv_seed_wide", "[solver]", "seed must be from 0 to 4294967295", "not 4294967296"});
+}
+
 TEST(Spec, PlacementCounts) {
     CellSpec defaults = parse_spec(tinv_spec, "tinv");
     EXPECT_EQ(defaults.limits.placements, 32);
