@@ -18,7 +18,8 @@ void require_folder(const std::filesystem::path& out) {
     for (auto path = out; path != path.parent_path(); path = path.parent_path()) {
         auto status = std::filesystem::status(path, error);
         if (status.type() == std::filesystem::file_type::not_found) continue;
-        if (std::filesystem::is_directory(status) || error) return;
+        if (error) throw ixsel::InputError("--out " + out.string() + ": cannot read " + path.string() + ": " + error.message());
+        if (std::filesystem::is_directory(status)) return;
         if (path == out) throw ixsel::InputError("--out " + out.string() + " is not a folder");
         throw ixsel::InputError("--out " + out.string() + " lies under " + path.string() + ", which is not a folder");
     }

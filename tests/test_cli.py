@@ -204,6 +204,17 @@ class OutputFile(Scratch):
         out = self.file / "views"
         self.assert_refused(lambda: build(SOURCE / "cells" / "TINV_X1.toml", out), out)
 
+    def test_build_out_unreadable(self):
+        # a name longer than the file system allows cannot be read, and is refused before any work
+        out = self.path / ("x" * 300) / "views"
+        before = files_under(self.path)
+        result = build(SOURCE / "cells" / "TINV_X1.toml", out)
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertTrue(result.stderr.startswith("ixsel: error: "), result.stderr)
+        self.assertIn("cannot read", result.stderr)
+        self.assertNotIn("filesystem error", result.stderr)
+        self.assertEqual(files_under(self.path), before)
+
     def test_char_out_is_a_file(self):
         # an extracted netlist and a LEF that char reads before it makes its worker folders
         extracted, lef = self.path / "extracted", self.path / "lef"
