@@ -56,9 +56,12 @@ Measurements
        a combinational arc.
    * - Disable arc
      - Y is held by an ideal source at 10% of VDD from the rail that the driver holds. The delay runs
-       from EN at 50% to the time when the current into that source has fallen to 10% of its value
-       before the edge, and the transition is the time that the current takes to fall from 90% to
-       10% of it. Both are independent of the load, so each row of the table holds one value.
+       from EN at 50% to the last fall of the current into that source through 10% of its value
+       before the edge, after which it stays below that level to the end of the run. The transition
+       runs from the last fall through 90% before that point. The last fall is taken because a fast
+       EN edge couples into Y and can reverse the current for a few ps before the driver lets go. A
+       current that does not stay below 10% stops the characterisation with the cell and the arc.
+       Both figures are independent of the load, so each row of the table holds one value.
    * - Pin capacitance
      - The charge that a 50 ps ramp on the pin draws from its source, over the swing, with Y loaded
        by 1 fF. It is taken for both edges in every state of the other inputs. ``rise_capacitance``

@@ -443,3 +443,20 @@ lane of findings 13 and 15 are built. What they do not yet cover stands as a row
      - At Xn it is n legs of the four-high nmos stack beside n fingers of each pmos.
      - A unit test on the PSEL4_X2 netlist and signoff's lvs. Pending as ``plan:PSEL4_X2``.
 
+
+Characterisation faults
+-----------------------
+
+Faults found in the committed Liberty after release, each with its fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Fault
+     - Fix
+     - Covered by
+   * - TINV_X1's ss disable delay at the first slew read the EN edge's coupling into Y, −15 ps, where
+       the driver holds Y for 56 ps.
+     - The measure takes the held current's last fall through 10%.
+     - DisableAtFirstSlew in tests/test_char_decks.py.

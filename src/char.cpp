@@ -70,7 +70,8 @@ std::vector<size_t> slowest_at_any_point(const std::vector<std::vector<double>>&
     return {chosen.begin(), chosen.end()};
 }
 
-std::map<std::string, double> read_measures(const fs::path& log, const std::vector<std::string>& names) {
+std::map<std::string, double> read_measures(const fs::path& log, const std::vector<std::string>& names,
+                                            const std::vector<std::string>& optional) {
     std::ifstream in(log);
     if (!in) throw InputError(log.string() + ": no ngspice output");
     static const std::regex value_line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+))");
@@ -95,7 +96,28 @@ std::map<std::string, double> read_measures(const fs::path& log, const std::vect
             throw InputError(log.string() + ": the value of " + name + " is not a number: " + it->second);
         values[name] = std::stod(it->second);
     }
+    for (const auto& name : optional) {
+        auto it = found.find(name);
+        if (it == found.end()) continue;
+        if (!std::regex_match(it->second, number))
+            throw InputError(log.string() + ": the value of " + name + " is not a number: " + it->second);
+        values[name] = std::stod(it->second);
+    }
     return values;
+}
+
+EdgeMeasure disable_measure(const std::map<std::string, double>& values, const std::string& key, const std::string& arc) {
+    auto end = values.find(key + "_e");
+    if (end == values.end()) throw InputError(arc + ": no value of " + key + "_e");
+    auto delay = values.find(key + "_d"), slew = values.find(key + "_s");
+    if (!(end->second < disable_share) || delay == values.end() || slew == values.end())
+        throw InputError(arc + ": the current into the source that holds Y does not fall for good below " +
+                         six_digits(disable_share * 100) + "% of its value before the edge (it ends at " +
+                         six_digits(end->second * 100) + "%)");
+    EdgeMeasure m;
+    m.delay = delay->second * 1e9;
+    m.slew = slew->second * 1e9;
+    return m;
 }
 
 namespace {
@@ -107,8 +129,8 @@ enum class Quantity { Edge, Disable, InputCharge, OutputCharge };
 constexpr double start_ns = 0.1;            // the input edge starts here
 constexpr double capacitance_slew_ns = 0.05;
 constexpr double settle_ohms = 40e3;       // time to settle after the ramp, per farad of load
-constexpr double hold_share = 0.1;
-constexpr double end_share = 0.999;        // the last sample is taken just before the stop time         // a disabled output's source sits this share of VDD off its rail
+constexpr double hold_share = 0.1;         // a disabled output's source sits this share of VDD off its rail
+constexpr double end_share = 0.999;        // the last sample is taken just before the stop time
 
 struct Transient {
     std::string key;
@@ -191,7 +213,7 @@ std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string
 }
 
 std::string deck(const Job& job, const CellInput& cell, const Corner& corner, const fs::path& pdk_root,
-                 const std::string& kit, std::vector<std::string>& names) {
+                 const std::string& kit, std::vector<std::string>& names, std::vector<std::string>& optional) {
     double vdd = corner.vdd, half = vdd / 2;
     std::ostringstream out;
     out << "* " << cell.spec.name << " at " << corner.name << ": " << job.name << "\n";
@@ -261,16 +283,21 @@ std::string deck(const Job& job, const CellInput& cell, const Corner& corner, co
                 for (const char* suffix : {"_d", "_s", "_q", "_y"}) names.push_back(k + suffix);
                 break;
             }
-            case Quantity::Disable:
+            case Quantity::Disable: {
+                // Take the last fall of the held current, because the EN edge couples into Y and can reverse
+                // the current for a few ps before the driver lets go.
+                std::string share = k + "_r", low = number(disable_share), high = number(1 - disable_share);
                 out << "meas tran " << k << "_i0 find i(vhold) at=" << number(start_ns * 0.5e-9) << "\n";
-                out << "let " << k << "_i10 = 0.1*" << k << "_i0\n";
-                out << "let " << k << "_i90 = 0.9*" << k << "_i0\n";
+                out << "let " << share << " = i(vhold)/" << k << "_i0\n";
                 out << "meas tran " << k << "_d trig v(" << lower(t.pin) << ") val=" << number(half) << " " << in_edge
-                    << "=1 targ i(vhold) val=$&" << k << "_i10 cross=1\n";
-                out << "meas tran " << k << "_s trig i(vhold) val=$&" << k << "_i90 cross=1 targ i(vhold) val=$&" << k
-                    << "_i10 cross=1\n";
-                for (const char* suffix : {"_i0", "_d", "_s"}) names.push_back(k + suffix);
+                    << "=1 targ " << share << " val=" << low << " fall=last\n";
+                out << "meas tran " << k << "_s trig " << share << " val=" << high << " fall=last targ " << share
+                    << " val=" << low << " fall=last\n";
+                out << "meas tran " << k << "_e find " << share << " at=" << number(stop * end_share) << "\n";
+                for (const char* suffix : {"_i0", "_e"}) names.push_back(k + suffix);
+                for (const char* suffix : {"_d", "_s"}) optional.push_back(k + suffix);
                 break;
+            }
             case Quantity::InputCharge:
                 out << "meas tran " << k << "_q integ i(v" << lower(t.pin) << ") from=0 to=" << number(stop) << "\n";
                 names.push_back(k + "_q");
@@ -354,13 +381,13 @@ void run_jobs(std::vector<Job>& jobs, const std::vector<CellInput>& cells, const
             Job& job = jobs[j];
             const CellInput& cell = cells[job.cell];
             try {
-                std::vector<std::string> names;
-                std::string text = deck(job, cell, corners()[job.corner], options.pdk_root, options.kit, names);
+                std::vector<std::string> names, optional;
+                std::string text = deck(job, cell, corners()[job.corner], options.pdk_root, options.kit, names, optional);
                 std::string stem = "run" + std::to_string(first_run + static_cast<int>(j)) + "_" + cell.spec.name + "_" +
                                    corners()[job.corner].name + "_" + job.name;
                 std::ofstream(folders[w] / (stem + ".sp")) << text;
                 job.cpu_seconds = run_ngspice(options.ngspice, folders[w], stem + ".sp", stem + ".log");
-                job.values = read_measures(folders[w] / (stem + ".log"), names);
+                job.values = read_measures(folders[w] / (stem + ".log"), names, optional);
             } catch (const std::exception& error) {
                 std::lock_guard<std::mutex> guard(lock);
                 failures.push_back({job.cell, cell.spec.name + ": " + error.what()});
@@ -663,10 +690,13 @@ CharResult characterise(const CharOptions& options) {
                             double delay = -1e9, slew = 0;
                             for (const auto& t : job.transients) {
                                 if (t.pin != cell.arcs[a].pin || t.y_rises != rise || t.slew_ns != grid.slews_ns[i]) continue;
-                                double d = job.values.at(t.key + "_d") * 1e9;
-                                if (d > delay) {
-                                    delay = d;
-                                    slew = job.values.at(t.key + "_s") * 1e9;
+                                std::string arc = cell.spec.name + ": disable arc from " + t.pin + " with Y from " +
+                                                  (rise ? "0" : "1") + " to Z at " + corner.name + ", " +
+                                                  number(t.slew_ns) + " ns (transient " + t.key + " of " + job.name + ")";
+                                EdgeMeasure m = disable_measure(job.values, t.key, arc);
+                                if (m.delay > delay) {
+                                    delay = m.delay;
+                                    slew = m.slew;
                                 }
                             }
                             for (size_t j = 0; j < grid.loads_pf.size(); ++j) {

@@ -80,6 +80,13 @@ std::string six_digits(double value);
 inline constexpr double settle_share = 0.1;
 bool settled(double y_end, bool y_rises, double vdd);
 
+// The disable delay and transition in ns of one transient from the measures KEY_d, KEY_s and KEY_e, where
+// KEY_e is the held current at the end of the run as a share of its value before the edge. A current that
+// does not end below disable_share, or never falls through it, throws InputError with ARC, which names
+// the cell and the arc.
+inline constexpr double disable_share = 0.1;
+EdgeMeasure disable_measure(const std::map<std::string, double>& values, const std::string& key, const std::string& arc);
+
 // The stimuli that are the slowest at any of the screening points. delays[s][p] is stimulus s at point p.
 std::vector<size_t> slowest_at_any_point(const std::vector<std::vector<double>>& delays);
 
@@ -87,8 +94,9 @@ std::vector<size_t> slowest_at_any_point(const std::vector<std::vector<double>>&
 size_t slowest(const std::vector<double>& delays);
 
 // Reads the "name = value" lines of an ngspice log. Throws InputError naming the log on an error line
-// or when a name is missing or its value is not a number.
-std::map<std::string, double> read_measures(const std::filesystem::path& log, const std::vector<std::string>& names);
+// or when a name is missing or its value is not a number. Optional names are read where they are found.
+std::map<std::string, double> read_measures(const std::filesystem::path& log, const std::vector<std::string>& names,
+                                            const std::vector<std::string>& optional = {});
 
 struct CharOptions {
     std::vector<std::filesystem::path> specs;

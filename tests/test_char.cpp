@@ -130,6 +130,33 @@ TEST(CharSettle, JustInsideAndJustPastTheShare) {
     EXPECT_FALSE(settled(0.1001 * 1.08, false, 1.08));
 }
 
+// disable arcs
+
+TEST(CharDisable, EndJustBelowTheShareIsReadInNanoseconds) {
+    std::map<std::string, double> values = {{"t3_d", 56.4e-12}, {"t3_s", 22.9e-12}, {"t3_e", 0.0999}};
+    EdgeMeasure m = disable_measure(values, "t3", "TINV_X1: disable arc");
+    EXPECT_DOUBLE_EQ(m.delay, 0.0564);
+    EXPECT_DOUBLE_EQ(m.slew, 0.0229);
+}
+
+TEST(CharDisable, CurrentThatDoesNotFallForGoodNamesTheArc) {
+    std::map<std::string, double> values = {{"t3_d", 56.4e-12}, {"t3_s", 22.9e-12}, {"t3_e", 0.1001}};
+    std::string error = error_of([&] { disable_measure(values, "t3", "TINV_X1: disable arc from EN"); });
+    EXPECT_EQ(error.rfind("TINV_X1: disable arc from EN: ", 0), 0u) << error;
+    EXPECT_NE(error.find("does not fall for good below 10%"), std::string::npos) << error;
+    values["t3_e"] = -0.0999;
+    EXPECT_DOUBLE_EQ(disable_measure(values, "t3", "arc").delay, 0.0564);
+}
+
+TEST(CharDisable, MissingCrossingOrEndFails) {
+    std::map<std::string, double> no_fall = {{"t3_e", 0.02}};
+    EXPECT_NE(error_of([&] { disable_measure(no_fall, "t3", "TINV_X1: arc"); }).find("does not fall for good"),
+              std::string::npos);
+    std::map<std::string, double> no_end = {{"t3_d", 56.4e-12}, {"t3_s", 22.9e-12}};
+    EXPECT_NE(error_of([&] { disable_measure(no_end, "t3", "TINV_X1: arc"); }).find("no value of t3_e"),
+              std::string::npos);
+}
+
 // ngspice output
 
 TEST(CharMeasures, ReadsNamedValues) {
@@ -149,6 +176,15 @@ TEST(CharMeasures, MissingGarbledOrFailedOutputFailsWithTheFileName) {
     EXPECT_NE(failed.find("measures_error.out:3"), std::string::npos);
     std::string absent = error_of([] { read_measures(source("tests/cases/char/measures_good.out"), {"t1_d"}); });
     EXPECT_NE(absent.find("no value of t1_d"), std::string::npos);
+}
+
+TEST(CharMeasures, OptionalNamesAreReadWhereFound) {
+    auto values = read_measures(source("tests/cases/char/measures_good.out"), {"t0_d"}, {"t0_q", "t1_d"});
+    EXPECT_DOUBLE_EQ(values.at("t0_q"), -4.32251e-15);
+    EXPECT_EQ(values.count("t1_d"), 0u);
+    std::string garbled =
+        error_of([] { read_measures(source("tests/cases/char/measures_garbled.out"), {}, {"t0_d"}); });
+    EXPECT_NE(garbled.find("not a number"), std::string::npos) << garbled;
 }
 
 // a failed run stops the cell with its name

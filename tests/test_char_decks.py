@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Times one table point of every arc kind with the decks in tests/cases/char and compares it with the tt Liberty,
-and the energy of one arc at the top load with the ss Liberty."""
+the disable arc at the first slew with the ss Liberty, and the energy of one arc at the top load with the ss Liberty."""
 
 import collections
 import concurrent.futures
@@ -48,6 +48,8 @@ ARCS = {
     "tinv_enable": Arc("tinv_enable.sp", "TINV_X1", "EN", "three_state_enable", None, ("alo",), ("ahi",)),
     "tinv_disable": Arc("tinv_disable.sp", "TINV_X1", "EN", "three_state_disable", None, ("ahi",), ("alo",)),
 }
+DISABLE_ARC = Arc("tinv_disable_ss.sp", "TINV_X1", "EN", "three_state_disable", None, ("ahi",), ("alo",), "ss")
+HOLD_SHARE = 0.1
 CAPACITANCE_DECK = "tinv_y_cap.sp"
 CAPACITANCE_STATES = ("alo", "ahi")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -67,6 +69,9 @@ def expected_names(deck):
                     names.update((f"delay_{edge}_{state}", f"slew_{edge}_{state}"))
     if deck == CAPACITANCE_DECK:
         names.update(f"cap_{edge}_{state}" for edge in TABLES for state in CAPACITANCE_STATES)
+    if deck == DISABLE_ARC.deck:
+        names.update(f"{name}_{edge}_{state}" for name in ("delay", "slew", "first", "held", "end") for edge in TABLES
+                     for state in getattr(DISABLE_ARC, f"{edge}_states"))
     if deck == ENERGY_ARC.deck:
         names.update(f"{name}_{edge}_{state}" for name in ENERGY_NAMES for edge in TABLES
                      for state in getattr(ENERGY_ARC, f"{edge}_states"))
@@ -146,7 +151,7 @@ RESULTS = {}
 
 
 def setUpModule():
-    decks = {arc.deck: arc.corner for arc in [*ARCS.values(), ENERGY_ARC]}
+    decks = {arc.deck: arc.corner for arc in [*ARCS.values(), DISABLE_ARC, ENERGY_ARC]}
     decks[CAPACITANCE_DECK] = "tt"
     workers = min(len(os.sched_getaffinity(0)), len(decks))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -327,6 +332,45 @@ class CompareWithLiberty(unittest.TestCase):
         self.assertEqual(plain(self.library.pin_attribute("TINV_X1", "Y", "three_state")), "!EN")
 
 
+def compare_disable(library, arc, values, report):
+    """Appends a line for every pair of ARC to REPORT and returns whether each agrees within 3% or 2 ps.
+
+    The deck's delay and transition run to the last 10% crossing of the held current, which must end
+    below 10% of its value before the edge. The first crossing is reported beside them.
+    """
+    slew, load = deck_point(arc.deck)
+    outcomes = []
+    for edge, tables in TABLES.items():
+        for state in getattr(arc, f"{edge}_states"):
+            pair = f"{arc.cell} {arc.related_pin} to Y {arc.timing_type} at {arc.corner}, {slew:g} ns ({state})"
+            held, end = values[f"held_{edge}_{state}"], values[f"end_{edge}_{state}"]
+            report.append(f"{pair}: first 10% crossing {values[f'first_{edge}_{state}'] / NS.scale:.5f} ns, "
+                          f"last {values[f'delay_{edge}_{state}'] / NS.scale:.5f} ns")
+            if not end / held < HOLD_SHARE:
+                report.append(f"{pair}: the held current ends at {end / held:.1%} of its value before the edge FAIL")
+                outcomes.append(False)
+                continue
+            for table, name in zip(tables, ("delay", "slew")):
+                lookup = lambda table=table: library.arc_table("timing", table, arc.cell, "Y", arc.related_pin, arc.when,
+                                                               arc.timing_type).point(slew, load)
+                outcomes.append(compare_point(report, f"{arc.cell} {arc.related_pin} to Y {arc.timing_type} {table} at "
+                                              f"{arc.corner}, {slew:g} ns", state, values[f"{name}_{edge}_{state}"],
+                                              lookup, NS, DELAY_RELATIVE, DELAY_ABSOLUTE))
+    return outcomes
+
+
+class DisableAtFirstSlew(unittest.TestCase):
+    def test_tinv_disable_ss(self):
+        library, error = read_corner_liberty("ss")
+        if error:
+            self.fail(str(error))
+        report = []
+        outcomes = compare_disable(library, DISABLE_ARC, results(DISABLE_ARC.deck), report)
+        print("\n".join(report))
+        if not all(outcomes):
+            self.fail("\n".join(line for line in report if line.endswith("FAIL")))
+
+
 class EnergyAtTopLoad(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -414,6 +458,64 @@ class EnergyCases(unittest.TestCase):
         report = []
         self.assertEqual(compare_energy(library, ENERGY_ARC, values, report), [False, False])
         self.assertIn("more than 0.1% of VDD from its rail FAIL", report[-1])
+
+
+class StubTable:
+    def __init__(self, value):
+        self.value = value
+
+    def point(self, slew, load):
+        return self.value
+
+
+class StubLibrary:
+    """Answers every timing table of a disable arc with the value of its table name, in ns."""
+
+    def __init__(self, **values):
+        self.values = values
+
+    def arc_table(self, group, table, cell, pin, related_pin, when, timing_type):
+        return StubTable(self.values[table])
+
+
+DISABLE_VALUES = {"held_rise_ahi": -30e-6, "end_rise_ahi": 1e-10, "delay_rise_ahi": 13.3e-12,
+                  "slew_rise_ahi": 14.1e-12, "first_rise_ahi": 13.3e-12,
+                  "held_fall_alo": 20e-6, "end_fall_alo": 1e-10, "delay_fall_alo": 56.4e-12,
+                  "slew_fall_alo": 22.9e-12, "first_fall_alo": -15.4e-12}
+
+
+class DisableCases(unittest.TestCase):
+    def compare(self, values=DISABLE_VALUES, **tables):
+        ns = {"cell_rise": 0.0133, "rise_transition": 0.0141, "cell_fall": 0.0564, "fall_transition": 0.0229}
+        ns.update(tables)
+        report = []
+        outcomes = compare_disable(StubLibrary(**ns), DISABLE_ARC, values, report)
+        print("\n".join(report))
+        return outcomes, report
+
+    def test_liberty_at_the_last_crossing_matches(self):
+        self.assertEqual(self.compare()[0], [True] * 4)
+
+    def test_liberty_at_the_first_crossing_does_not_match(self):
+        self.assertEqual(self.compare(cell_fall=-0.01535, fall_transition=0.00013)[0], [True, True, False, False])
+
+    def test_just_past_two_picoseconds_does_not_match(self):
+        self.assertEqual(self.compare(cell_fall=0.0564 + 0.0021, fall_transition=0.0229 - 0.0021)[0],
+                         [True, True, False, False])
+        self.assertEqual(self.compare(cell_rise=0.0133 + 0.0019, rise_transition=0.0141 - 0.0019)[0], [True] * 4)
+
+    def test_current_that_does_not_fall_for_good_fails(self):
+        values = dict(DISABLE_VALUES, end_fall_alo=0.1001 * DISABLE_VALUES["held_fall_alo"],
+                      end_rise_ahi=0.0999 * DISABLE_VALUES["held_rise_ahi"])
+        outcomes, report = self.compare(values)
+        self.assertEqual(outcomes, [True, True, False])
+        self.assertIn("ends at 10.0% of its value before the edge FAIL", report[-1])
+
+    def test_missing_value_fails(self):
+        values = dict(DISABLE_VALUES)
+        del values["end_fall_alo"]
+        with self.assertRaises(KeyError):
+            self.compare(values)
 
 
 class DeckRuns(unittest.TestCase):
