@@ -45,6 +45,10 @@ Measurements
    * - Input edge
      - A straight ramp from rail to rail, whose 20% to 80% time is the table's slew, so the whole
        ramp lasts the slew divided by 0.6.
+   * - Time step
+     - Each transient prints and steps at most a 400th of its stop time, which grows with the load.
+       The input ramp of a delay or energy run has a breakpoint at every tenth of the ramp, and at
+       that spacing for 0.3 ns after it, so that the step stays short while the edge's currents flow.
    * - Delay
      - From the input at 50% of VDD to the output at 50% of VDD.
    * - Slew
@@ -75,7 +79,9 @@ Measurements
    * - Internal energy
      - The energy that the VDD source delivers during one transient of an arc, less the VDD
        leakage of the starting state up to the input's 50% time and of the final state after it,
-       and less the charge that the load has drawn from VDD by the end (C·VDD·V(Y)) when Y rises.
+       and less VDD times the charge that the load has drawn by the end (C·VDD·V(Y)) when Y rises.
+       That charge is read through a 0 V source in series with the load and summed on the same time
+       points as the supply's charge, so that it cancels the load's share of that sum at any step.
        The leakage of each state comes from its DC operating point, because a transient at a large
        load ends with some charging current still flowing. The energy is given as ``rise_power``
        and ``fall_power`` of Y, by the edge of Y, for the same pin and ``when`` as the timing arc,

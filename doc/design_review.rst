@@ -460,3 +460,7 @@ Faults found in the committed Liberty after release, each with its fix and the t
        the driver holds Y for 56 ps.
      - The measure takes the held current's last fall through 10%.
      - DisableAtFirstSlew in tests/test_char_decks.py.
+   * - TBUF_X8's rise_power at 2.4 pF read up to 32% low, because the time step grew with the load.
+     - The load's charge is summed on the supply's time points, and the input ramp carries
+       breakpoints.
+     - TbufEnergyAtTopLoad in tests/test_char_decks.py.

@@ -131,6 +131,8 @@ constexpr double capacitance_slew_ns = 0.05;
 constexpr double settle_ohms = 40e3;       // time to settle after the ramp, per farad of load
 constexpr double hold_share = 0.1;         // a disabled output's source sits this share of VDD off its rail
 constexpr double end_share = 0.999;        // the last sample is taken just before the stop time
+constexpr int edge_pieces = 10;
+constexpr double edge_grid_ns = 0.3;
 
 struct Transient {
     std::string key;
@@ -189,11 +191,20 @@ double stop_ns(const Transient& t) {
 
 std::string constant_pwl(double level) { return "[ 0 " + number(level) + " 1 " + number(level) + " ]"; }
 
-std::string edge_pwl(bool rises, double vdd, double slew_ns) {
+// With a grid, the ramp is cut into edge_pieces and flat points follow at the same spacing for edge_grid_ns.
+// Each point is a breakpoint of ngspice, so the step stays short while the currents of the edge flow,
+// however long the run.
+std::string edge_pwl(bool rises, double vdd, double slew_ns, bool grid = false) {
     double from = rises ? 0 : vdd, to = rises ? vdd : 0;
-    double begin = start_ns * 1e-9, end = (start_ns + ramp_ns(slew_ns)) * 1e-9;
-    return "[ 0 " + number(from) + " " + number(begin) + " " + number(from) + " " + number(end) + " " + number(to) +
-           " 1 " + number(to) + " ]";
+    double begin = start_ns * 1e-9, ramp = ramp_ns(slew_ns) * 1e-9;
+    std::string text = "[ 0 " + number(from) + " " + number(begin) + " " + number(from);
+    int pieces = grid ? edge_pieces : 1;
+    double spacing = ramp / pieces;
+    for (int k = 1; k <= pieces; ++k)
+        text += " " + number(begin + spacing * k) + " " + number(from + (to - from) * k / pieces);
+    for (int k = 1; grid && spacing * k <= edge_grid_ns * 1e-9; ++k)
+        text += " " + number(begin + ramp + spacing * k) + " " + number(to);
+    return text + " 1 " + number(to) + " ]";
 }
 
 std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell) {
@@ -231,7 +242,9 @@ std::string deck(const Job& job, const CellInput& cell, const Corner& corner, co
 
     // output
     if (job.topology == Topology::Load) {
-        out << "cload y 0 1e-15\n";
+        // The load's charge through vload is summed on the supply's time points, because at a step that
+        // grows with the run the trapezoid sum of a gear-integrated capacitor current drifts from C*V.
+        out << "vload y yload 0\ncload yload 0 1e-15\n";
         out << "vpre pre 0 pwl(0 0 1 0)\nvctl ctl 0 pwl(0 0 1 0)\n";
         out << "sprecharge y pre ctl 0 precharge\n";
         out << ".model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e13\n";
@@ -242,7 +255,8 @@ std::string deck(const Job& job, const CellInput& cell, const Corner& corner, co
     out << "\n.control\n";
     auto set_inputs = [&](const InputState& state, const Transient* edge) {
         for (const auto& pin : cell.logic.inputs) {
-            std::string pwl = (edge && edge->pin == pin) ? edge_pwl(edge->rises, vdd, edge->slew_ns)
+            std::string pwl = (edge && edge->pin == pin)
+                                  ? edge_pwl(edge->rises, vdd, edge->slew_ns, edge->quantity == Quantity::Edge)
                                                          : constant_pwl(state.at(pin) ? vdd : 0);
             out << "alter @v" << lower(pin) << "[pwl] = " << pwl << "\n";
         }
@@ -279,8 +293,9 @@ std::string deck(const Job& job, const CellInput& cell, const Corner& corner, co
                 out << "meas tran " << k << "_s trig v(y) val=" << number(t.y_rises ? low : high) << " " << y_edge
                     << "=last targ v(y) val=" << number(t.y_rises ? high : low) << " " << y_edge << "=last\n";
                 out << "meas tran " << k << "_q integ i(vvdd) from=0 to=" << number(stop) << "\n";
+                out << "meas tran " << k << "_l integ i(vload) from=0 to=" << number(stop) << "\n";
                 out << "meas tran " << k << "_y find v(y) at=" << number(stop * end_share) << "\n";
-                for (const char* suffix : {"_d", "_s", "_q", "_y"}) names.push_back(k + suffix);
+                for (const char* suffix : {"_d", "_s", "_q", "_l", "_y"}) names.push_back(k + suffix);
                 break;
             }
             case Quantity::Disable: {
@@ -447,7 +462,7 @@ EdgeMeasure edge_measure(const Job& job, const std::string& key, const Transient
     double stop = stop_ns(t) * 1e-9, middle = (start_ns + ramp_ns(t.slew_ns) / 2) * 1e-9;
     double supply = -vdd * v.at(key + "_q");
     double leakage = leakage_before_w * middle + leakage_after_w * (stop - middle);
-    double load = t.y_rises ? t.load_pf * 1e-12 * vdd * y_end : 0;
+    double load = t.y_rises ? vdd * v.at(key + "_l") : 0;
     EdgeMeasure m;
     m.delay = v.at(key + "_d") * 1e9;
     m.slew = v.at(key + "_s") * 1e9;

@@ -55,6 +55,9 @@ CAPACITANCE_STATES = ("alo", "ahi")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 ENERGY_ARC = Arc("mux2i_d0_energy.sp", "MUX2I_X1", "D0", "combinational", "!S", ("d1lo", "d1hi"), ("d1lo", "d1hi"),
                  "ss")
+TBUF_ENERGY_ARCS = (Arc("tbuf_energy.sp", "TBUF_X8", "EN", "three_state_enable", None, ("ahi",), ()),
+                    Arc("tbuf_energy.sp", "TBUF_X8", "A", "combinational", None, ("enhi",), ()))
+TBUF_ENERGY_RELATIVE = 0.05
 ENERGY_NAMES = ("delay", "charge", "y", "leak_before", "leak_after")
 
 MEASUREMENT = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -72,9 +75,10 @@ def expected_names(deck):
     if deck == DISABLE_ARC.deck:
         names.update(f"{name}_{edge}_{state}" for name in ("delay", "slew", "first", "held", "end") for edge in TABLES
                      for state in getattr(DISABLE_ARC, f"{edge}_states"))
-    if deck == ENERGY_ARC.deck:
-        names.update(f"{name}_{edge}_{state}" for name in ENERGY_NAMES for edge in TABLES
-                     for state in getattr(ENERGY_ARC, f"{edge}_states"))
+    for arc in (ENERGY_ARC, *TBUF_ENERGY_ARCS):
+        if deck == arc.deck:
+            names.update(f"{name}_{edge}_{state}" for name in ENERGY_NAMES for edge in TABLES
+                         for state in getattr(arc, f"{edge}_states"))
     return names
 
 
@@ -101,7 +105,7 @@ def write_run_folder(deck, folder, corner):
     if not pdk_root:
         raise AssertionError("PDK_ROOT is not set")
     ngspice_folder = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    netlists = [SOURCE / "build" / "extracted" / f"{cell}.spice" for cell in ("MUX2I_X1", "TINV_X1")]
+    netlists = [SOURCE / "build" / "extracted" / f"{cell}.spice" for cell in ("MUX2I_X1", "TINV_X1", "TBUF_X8")]
     for required in [ngspice_folder / "models" / "cornerMOSlv.lib", *netlists]:
         if not required.is_file():
             raise AssertionError(f"missing {required}")
@@ -151,7 +155,7 @@ RESULTS = {}
 
 
 def setUpModule():
-    decks = {arc.deck: arc.corner for arc in [*ARCS.values(), DISABLE_ARC, ENERGY_ARC]}
+    decks = {arc.deck: arc.corner for arc in [*ARCS.values(), DISABLE_ARC, ENERGY_ARC, *TBUF_ENERGY_ARCS]}
     decks[CAPACITANCE_DECK] = "tt"
     workers = min(len(os.sched_getaffinity(0)), len(decks))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -237,18 +241,22 @@ def compare_arc(library, arc, report):
     return outcomes
 
 
-def compare_energy(library, arc, values, report):
-    """Appends a line for each edge of Y to REPORT and returns whether each agrees within 10%.
+def compare_energy(library, arc, values, report, relative=ENERGY_RELATIVE):
+    """Appends a line for each edge of Y that ARC has states for to REPORT and returns whether each agrees
+    within RELATIVE.
 
     Each edge takes the slowest state, as the Liberty does, and fails when Y has not settled.
     """
     slew, load = deck_point(arc.deck)
     vdd = CORNERS[arc.corner].vdd
+    when = f" when {arc.when}" if arc.when else ""
     outcomes = []
     for edge in TABLES:
+        if not getattr(arc, f"{edge}_states"):
+            continue
         state = slowest_state(values, arc, edge)
         table = f"{edge}_power"
-        pair = f"{arc.cell} {arc.related_pin} to Y when {arc.when} {table} at {arc.corner}, {slew:g} ns, {load:g} pF"
+        pair = f"{arc.cell} {arc.related_pin} to Y{when} {table} at {arc.corner}, {slew:g} ns, {load:g} pF"
         others = ", ".join(f"{energy(arc, values, edge, other) / PJ.scale:.{PJ.digits}f} pJ ({other})"
                            for other in getattr(arc, f"{edge}_states") if other != state)
         if others:
@@ -261,8 +269,7 @@ def compare_energy(library, arc, values, report):
             continue
         lookup = lambda table=table: library.arc_table("internal_power", table, arc.cell, "Y", arc.related_pin,
                                                        arc.when).point(slew, load)
-        outcomes.append(compare_point(report, pair, state, energy(arc, values, edge, state), lookup, PJ,
-                                      ENERGY_RELATIVE))
+        outcomes.append(compare_point(report, pair, state, energy(arc, values, edge, state), lookup, PJ, relative))
     return outcomes
 
 
@@ -276,19 +283,25 @@ def read_corner_liberty(corner):
         return None, error
 
 
+def check_report(test, error, compare):
+    """Fails TEST with ERROR, the Liberty's read error, or with the FAIL lines of the report that COMPARE
+    appends to, after printing that report."""
+    if error:
+        test.fail(str(error))
+    report = []
+    outcomes = compare(report)
+    print("\n".join(report))
+    if not all(outcomes):
+        test.fail("\n".join(line for line in report if line.endswith("FAIL")))
+
+
 class CompareWithLiberty(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.library, cls.error = read_corner_liberty("tt")
 
     def check_arc(self, name):
-        if self.error:
-            self.fail(str(self.error))
-        report = []
-        outcomes = compare_arc(self.library, ARCS[name], report)
-        print("\n".join(report))
-        if not all(outcomes):
-            self.fail("\n".join(line for line in report if line.endswith("FAIL")))
+        check_report(self, self.error, lambda report: compare_arc(self.library, ARCS[name], report))
 
     def test_mux2i_d0(self):
         self.check_arc("mux2i_d0")
@@ -362,13 +375,8 @@ def compare_disable(library, arc, values, report):
 class DisableAtFirstSlew(unittest.TestCase):
     def test_tinv_disable_ss(self):
         library, error = read_corner_liberty("ss")
-        if error:
-            self.fail(str(error))
-        report = []
-        outcomes = compare_disable(library, DISABLE_ARC, results(DISABLE_ARC.deck), report)
-        print("\n".join(report))
-        if not all(outcomes):
-            self.fail("\n".join(line for line in report if line.endswith("FAIL")))
+        check_report(self, error,
+                     lambda report: compare_disable(library, DISABLE_ARC, results(DISABLE_ARC.deck), report))
 
 
 class EnergyAtTopLoad(unittest.TestCase):
@@ -377,13 +385,26 @@ class EnergyAtTopLoad(unittest.TestCase):
         cls.library, cls.error = read_corner_liberty("ss")
 
     def test_mux2i_d0(self):
-        if self.error:
-            self.fail(str(self.error))
-        report = []
-        outcomes = compare_energy(self.library, ENERGY_ARC, results(ENERGY_ARC.deck), report)
-        print("\n".join(report))
-        if not all(outcomes):
-            self.fail("\n".join(line for line in report if line.endswith("FAIL")))
+        check_report(self, self.error,
+                     lambda report: compare_energy(self.library, ENERGY_ARC, results(ENERGY_ARC.deck), report))
+
+
+class TbufEnergyAtTopLoad(unittest.TestCase):
+    """TBUF_X8's rising energy at 2.4 pF, where the supply's charge is most sensitive to the time step."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.library, cls.error = read_corner_liberty("tt")
+
+    def check(self, arc):
+        check_report(self, self.error, lambda report: compare_energy(self.library, arc, results(arc.deck), report,
+                                                                     TBUF_ENERGY_RELATIVE))
+
+    def test_en_rise(self):
+        self.check(TBUF_ENERGY_ARCS[0])
+
+    def test_a_rise(self):
+        self.check(TBUF_ENERGY_ARCS[1])
 
 
 class ReaderCases(unittest.TestCase):
@@ -554,6 +575,12 @@ class Tolerances(unittest.TestCase):
         self.assertFalse(agrees(5.00e-15, 4.49e-15, ENERGY_RELATIVE))
         self.assertFalse(agrees(5.00e-15, 10.0e-15, ENERGY_RELATIVE))
         self.assertFalse(agrees(5.00e-15, 2.50e-15, ENERGY_RELATIVE))
+
+    def test_tbuf_energy_limit(self):
+        self.assertTrue(agrees(23.0e-15, 24.14e-15, TBUF_ENERGY_RELATIVE))
+        self.assertFalse(agrees(23.0e-15, 24.16e-15, TBUF_ENERGY_RELATIVE))
+        self.assertTrue(agrees(23.0e-15, 21.86e-15, TBUF_ENERGY_RELATIVE))
+        self.assertFalse(agrees(23.0e-15, 21.84e-15, TBUF_ENERGY_RELATIVE))
 
     def test_settled_limit(self):
         self.assertTrue(settled(1.08 - 0.00107, "rise", 1.08))
