@@ -16,7 +16,7 @@ Width and area come from the SIZE of each LEF macro. A site is the kit's CoreSit
 | TINV_X1 | 5 | 9.07 | sg13g2_ebufn_2 | 10 | 18.14 |
 | TINV_X1 | 5 | 9.07 | sg13g2_einvn_2 | 9 | 16.33 |
 
-Our sizes are from `build/lef/MUX2I_X1.lef` and `build/lef/TINV_X1.lef` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`.
+Our sizes are from `build/lef/MUX2I_X1.lef` and `build/lef/TINV_X1.lef` of commit `e0eb388984d1875a49e617ea5d385f1013bd64f8`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`.
 
 ## Skew
 
@@ -31,7 +31,7 @@ netlist that the bench ran on.
 | TINV_X1 | EN to Y | tt | +0.699 | layout |
 | TINV_X1 | EN to Y | ss | +1.0792 | layout |
 
-The skew figures are from `build/signoff/ixsel.sim.skew/spec/values.csv` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, with the rows of `signoff/ixsel.limits.toml`.
+The skew figures are from `build/signoff/ixsel.sim.skew/spec/values.csv` of commit `e0eb388984d1875a49e617ea5d385f1013bd64f8`, with the rows of `signoff/ixsel.limits.toml`.
 
 Delays and energies below are read from the Liberty tables at an input slew of 0.3294 ns
 and a load of 0.0648 pF, with bilinear interpolation between the grid points where a
@@ -45,35 +45,35 @@ data arc, and the leakage is the cell_leakage_power.
 | cell | arc | delay (ps) | kit cell | arc | delay (ps) |
 | --- | --- | ---: | --- | --- | ---: |
 | MUX2I_X1 | D1 to Y, Y rising | 521.4 | sg13g2_mux2_1 | A1 to X, X falling | 370.0 |
-| MUX2I_X1 | S to Y, Y rising | 513.8 | sg13g2_mux2_1 | S to X, X falling | 384.4 |
+| MUX2I_X1 | S to Y, Y rising | 513.7 | sg13g2_mux2_1 | S to X, X falling | 384.4 |
 | TINV_X1 | A to Y, Y rising | 509.8 | sg13g2_ebufn_2 | A to Z, Z rising | 337.7 |
-| TINV_X1 | EN to Y enable, Y rising | 473.2 | sg13g2_ebufn_2 | TE_B to Z enable, Z falling | 339.4 |
+| TINV_X1 | EN to Y enable, Y rising | 473.1 | sg13g2_ebufn_2 | TE_B to Z enable, Z falling | 339.4 |
 | TINV_X1 | A to Y, Y rising | 509.8 | sg13g2_einvn_2 | A to Z, Z rising | 335.0 |
-| TINV_X1 | EN to Y enable, Y rising | 473.2 | sg13g2_einvn_2 | TE_B to Z enable, Z rising | 316.9 |
+| TINV_X1 | EN to Y enable, Y rising | 473.1 | sg13g2_einvn_2 | TE_B to Z enable, Z rising | 316.9 |
 
 | cell | leakage (pW) | energy (fJ) | kit cell | leakage (pW) | energy (fJ) |
 | --- | ---: | ---: | --- | ---: | ---: |
 | MUX2I_X1 | 175.8 | 8.69 (Y rising) | sg13g2_mux2_1 | 246.3 | 9.06 (X falling) |
-| TINV_X1 | 122.6 | 6.60 (Y rising) | sg13g2_ebufn_2 | 236.4 | 9.82 (Z rising) |
-| TINV_X1 | 122.6 | 6.60 (Y rising) | sg13g2_einvn_2 | 240.4 | 3.34 (Z falling) |
+| TINV_X1 | 122.6 | 6.59 (Y rising) | sg13g2_ebufn_2 | 236.4 | 9.82 (Z rising) |
+| TINV_X1 | 122.6 | 6.59 (Y rising) | sg13g2_einvn_2 | 240.4 | 3.34 (Z falling) |
 
-Our figures are from `build/lib/ixsel_tt.lib` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, revision 0.1.4.
+Our figures are from `build/lib/ixsel_tt.lib` of commit `e0eb388984d1875a49e617ea5d385f1013bd64f8`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, revision 0.1.4.
 
 ## Delay, leakage and energy at ss
 
 | cell | arc | delay (ps) | kit cell | arc | delay (ps) |
 | --- | --- | ---: | --- | --- | ---: |
 | MUX2I_X1 | D1 to Y, Y rising | 771.8 | sg13g2_mux2_1 | A1 to X, X falling | 552.5 |
-| MUX2I_X1 | S to Y, Y rising | 786.3 | sg13g2_mux2_1 | S to X, X falling | 593.3 |
+| MUX2I_X1 | S to Y, Y rising | 786.2 | sg13g2_mux2_1 | S to X, X falling | 593.3 |
 | TINV_X1 | A to Y, Y rising | 752.5 | sg13g2_ebufn_2 | A to Z, Z rising | 505.3 |
-| TINV_X1 | EN to Y enable, Y rising | 729.9 | sg13g2_ebufn_2 | TE_B to Z enable, Z falling | 553.1 |
+| TINV_X1 | EN to Y enable, Y rising | 730.0 | sg13g2_ebufn_2 | TE_B to Z enable, Z falling | 553.1 |
 | TINV_X1 | A to Y, Y rising | 752.5 | sg13g2_einvn_2 | A to Z, Z rising | 464.8 |
-| TINV_X1 | EN to Y enable, Y rising | 729.9 | sg13g2_einvn_2 | TE_B to Z enable, Z rising | 454.3 |
+| TINV_X1 | EN to Y enable, Y rising | 730.0 | sg13g2_einvn_2 | TE_B to Z enable, Z rising | 454.3 |
 
 | cell | leakage (pW) | energy (fJ) | kit cell | leakage (pW) | energy (fJ) |
 | --- | ---: | ---: | --- | ---: | ---: |
-| MUX2I_X1 | 903.2 | 6.91 (Y rising) | sg13g2_mux2_1 | 1057.0 | 7.04 (X falling) |
-| TINV_X1 | 672.5 | 5.18 (Y rising) | sg13g2_ebufn_2 | 932.0 | 6.75 (Z falling) |
-| TINV_X1 | 672.5 | 5.18 (Y rising) | sg13g2_einvn_2 | 697.5 | 2.65 (Z falling) |
+| MUX2I_X1 | 903.2 | 6.92 (Y rising) | sg13g2_mux2_1 | 1057.0 | 7.04 (X falling) |
+| TINV_X1 | 672.5 | 5.19 (Y rising) | sg13g2_ebufn_2 | 932.0 | 6.75 (Z falling) |
+| TINV_X1 | 672.5 | 5.19 (Y rising) | sg13g2_einvn_2 | 697.5 | 2.65 (Z falling) |
 
-Our figures are from `build/lib/ixsel_ss.lib` of commit `85eaba62e9839a67f5fbac1d5530a80703efa660`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, revision 0.1.4.
+Our figures are from `build/lib/ixsel_ss.lib` of commit `e0eb388984d1875a49e617ea5d385f1013bd64f8`, and the kit's from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, revision 0.1.4.
