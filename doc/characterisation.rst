@@ -44,7 +44,10 @@ Measurements
      - Definition
    * - Input edge
      - A straight ramp from rail to rail, whose 20% to 80% time is the table's slew, so the whole
-       ramp lasts the slew divided by 0.6.
+       ramp lasts the slew divided by 0.6. Every transient starts from the DC operating point of the
+       inputs before the edge, as after inputs held for long, so the inner nodes of a stack hold
+       their DC charge. An edge that closely follows another finds them elsewhere and can be faster,
+       so a re-simulation must start the same way.
    * - Time step
      - Each transient prints and steps at most a 400th of its stop time, which grows with the load.
        The input ramp of a delay or energy run has a breakpoint at every tenth of the ramp, and at

@@ -447,7 +447,8 @@ lane of findings 13 and 15 are built. What they do not yet cover stands as a row
 Characterisation faults
 -----------------------
 
-Faults found in the committed Liberty after release, each with its fix and the test that covers it.
+Faults found in the characterisation and its description after release, each with its fix and the
+test or text that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -464,3 +465,7 @@ Faults found in the committed Liberty after release, each with its fix and the t
      - The load's charge is summed on the supply's time points, and the input ramp carries
        breakpoints.
      - TbufEnergyAtTopLoad in tests/test_char_decks.py.
+   * - The start state of a transient was not stated. A falling S edge 1 to 1.5 ns after a rising one
+       reads MUX2I_X1 up to 6.8% faster than its tables, which start from DC.
+     - "Characterisation" states the DC start.
+     - The "Input edge" row of "Characterisation".
