@@ -89,20 +89,18 @@ std::map<std::string, double> read_measures(const fs::path& log, const std::vect
         if (std::regex_search(line, match, value_line)) found[match[1]] = match[2];
     }
     std::map<std::string, double> values;
-    for (const auto& name : names) {
+    auto read = [&](const std::string& name, bool required) {
         auto it = found.find(name);
-        if (it == found.end()) throw InputError(log.string() + ": no value of " + name);
+        if (it == found.end()) {
+            if (required) throw InputError(log.string() + ": no value of " + name);
+            return;
+        }
         if (!std::regex_match(it->second, number))
             throw InputError(log.string() + ": the value of " + name + " is not a number: " + it->second);
         values[name] = std::stod(it->second);
-    }
-    for (const auto& name : optional) {
-        auto it = found.find(name);
-        if (it == found.end()) continue;
-        if (!std::regex_match(it->second, number))
-            throw InputError(log.string() + ": the value of " + name + " is not a number: " + it->second);
-        values[name] = std::stod(it->second);
-    }
+    };
+    for (const auto& name : names) read(name, true);
+    for (const auto& name : optional) read(name, false);
     return values;
 }
 
@@ -257,7 +255,7 @@ std::string deck(const Job& job, const CellInput& cell, const Corner& corner, co
         for (const auto& pin : cell.logic.inputs) {
             std::string pwl = (edge && edge->pin == pin)
                                   ? edge_pwl(edge->rises, vdd, edge->slew_ns, edge->quantity == Quantity::Edge)
-                                                         : constant_pwl(state.at(pin) ? vdd : 0);
+                                  : constant_pwl(state.at(pin) ? vdd : 0);
             out << "alter @v" << lower(pin) << "[pwl] = " << pwl << "\n";
         }
     };
